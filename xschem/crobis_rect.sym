@@ -1,0 +1,24 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -10 60 100 {}
+T {@symname} -55 105 0 0 0.25 0.25 {}
+T {@name} -55 -30 0 0 0.25 0.25 {}
+L 7 -80 10 -60 10 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=RFP dir=inout}
+T {RFP} -55 4 0 0 0.2 0.2 {}
+L 7 -80 30 -60 30 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=RFN dir=inout}
+T {RFN} -55 24 0 0 0.2 0.2 {}
+L 7 -80 50 -60 50 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VDC dir=inout}
+T {VDC} -55 44 0 0 0.2 0.2 {}
+L 7 -80 70 -60 70 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VSS dir=inout}
+T {VSS} -55 64 0 0 0.2 0.2 {}
