@@ -100,3 +100,94 @@ proc ::crobis::bench::say {name value} {
     puts [format "%s = %.6g" $name $value]
     flush stdout
 }
+
+# The sg13_lv devices of the macro, flattened from the netlists that a deck includes: a list of
+# {name type d g s b} with ngspice's node names (xdut.xcore.xrect.gn1), instance xdut of crobis.
+proc ::crobis::bench::read_subckts {path subs} {
+    upvar $subs S
+    set fh [open $path]
+    set text [string map {"\n+" " "} [read $fh]]
+    close $fh
+    set cur ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".include" || $first eq ".inc"} {
+            set f [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $f] ne "absolute"} {
+                variable root
+                set f [expr {[file exists [file join [file dirname $path] $f]] ? [file join [file dirname $path] $f] : [file join $root $f]}]
+            }
+            if {![string match *libs.tech* $f]} { read_subckts $f S }
+        } elseif {$first eq ".subckt"} {
+            set cur [string tolower [lindex $words 1]]
+            set ports {}
+            foreach w [lrange $words 2 end] { if {[string first = $w] < 0} { lappend ports [string tolower $w] } }
+            dict set S $cur [dict create ports $ports elems {}]
+        } elseif {$first eq ".ends"} {
+            set cur ""
+        } elseif {$cur ne "" && [string index $first 0] eq "x"} {
+            set nodes {}
+            foreach w [lrange $words 1 end] { if {[string first = $w] >= 0} break; lappend nodes [string tolower $w] }
+            dict with S $cur { lappend elems [list $first [lrange $nodes 0 end-1] [lindex $nodes end]] }
+        }
+    }
+}
+
+proc ::crobis::bench::devices {files top inst map} {
+    set S [dict create]
+    foreach f $files { read_subckts $f S }
+    set out {}
+    flatten S $top $inst $map out
+    if {![llength $out]} { error "no sg13_lv device found under $top" }
+    return $out
+}
+
+proc ::crobis::bench::flatten {subs cell path map outv} {
+    upvar $subs S
+    upvar $outv out
+    if {![dict exists $S $cell]} { error "subcircuit $cell is not defined in the netlists read" }
+    set ports [dict get $S $cell ports]
+    foreach {p n} [concat {*}[lmap p $ports n $map {list $p $n}]] { dict set m $p $n }
+    dict set m 0 0
+    foreach e [dict get $S $cell elems] {
+        lassign $e name nodes model
+        set full [lmap n $nodes {expr {[dict exists $m $n] ? [dict get $m $n] : "$path.$n"}}]
+        if {$model in {sg13_lv_nmos sg13_lv_pmos}} {
+            lappend out [list $path.$name $model {*}$full]
+        } elseif {[dict exists $S $model]} {
+            flatten S $model $path.$name $full out
+        }
+    }
+}
+
+# The largest |Vgs|, |Vgd|, |Vgb| (thin-oxide stress) and |Vds| of the devices over a raw file.
+proc ::crobis::bench::stress {raw devs} {
+    set t [::crobis::meas::vec $raw time]
+    set n [llength $t]
+    set zero [lrepeat $n 0.0]
+    set ox 0.0; set ds 0.0; set oxdev ""; set dsdev ""
+    foreach dev $devs {
+        lassign $dev name model d g s b
+        set V {}
+        foreach node [list $d $g $s $b] {
+            lappend V [expr {$node eq "0" ? $zero : [::crobis::meas::vec $raw v($node)]}]
+        }
+        lassign $V vd vg vs vb
+        foreach a $vd c $vg e $vs h $vb {
+            set o [expr {max(abs($c - $e), abs($c - $a), abs($c - $h))}]
+            if {$o > $ox} { set ox $o; set oxdev $name }
+            set q [expr {abs($a - $e)}]
+            if {$q > $ds} { set ds $q; set dsdev $name }
+        }
+    }
+    return [list $ox $oxdev $ds $dsdev]
+}
+
+proc ::crobis::bench::nodes {devs} {
+    set all {}
+    foreach dev $devs { foreach node [lrange $dev 2 5] { if {$node ne "0"} { dict set all $node 1 } } }
+    return [dict keys $all]
+}

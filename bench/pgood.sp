@@ -6,9 +6,17 @@
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
+.include build/netlist/crobis_core.spice
+.include build/netlist/crobis_lim.spice
 .include build/netlist/crobis_por.spice
+.include spice/crobis.spice
 .param band=0
-* no RF: band and frequency do not enter this bench
+* The whole macro with VDC forced and no RF: the link (50 ohm and the coil, 83 ohm at DC) is a DC path
+* across the floating RF pins; its inductance is left out, since no RF flows; BAND
+* is tied as the band under test (the detector itself does not depend on the band).
+RLINK RFP RFN 83
+RB0 BAND 0 {band ? 1e12 : 1}
+RB1 BAND vdc {band ? 1 : 1e12}
 .option method=gear reltol=1e-4
 
 Vdc vdc 0 pwl(
@@ -1985,7 +1993,7 @@ Vdc vdc 0 pwl(
 + 297.279u 1
 + 322.279u 1
 + )
-Xpor vdc pgood 0 crobis_por
+xdut RFP RFN BAND vdc pgood 0 crobis
 Cload pgood 0 50f
 
 .control
@@ -2036,10 +2044,10 @@ else
   echo "pgood: no release in the first decay"
 end
 if i_por < 0
-  let i_por_na = -1e9*i_por
-  print i_por_na
+  let i_vdc_na = -1e9*i_por
+  print i_vdc_na
 else
-  echo "pgood: no idle current"
+  echo "pgood: no current at 1.0 V"
 end
 .endc
 .end

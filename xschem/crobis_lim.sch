@@ -73,39 +73,37 @@ C {lab_pin.sym} 1020 260 0 0 {name=l42 lab=D1}
 C {lab_pin.sym} 1060 230 0 1 {name=l43 lab=VDC}
 C {lab_pin.sym} 1060 260 0 1 {name=l44 lab=VDC}
 T {MPY: stage 2 load, 2 x I_B: from B, so it wins at low VDC and holds Y at VDC below the onset} 980 305 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MP3 w=4u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 290 0 1 {name=l45 lab=G}
 C {lab_pin.sym} 1280 260 0 0 {name=l46 lab=Y}
 C {lab_pin.sym} 1320 230 0 1 {name=l47 lab=VDC}
 C {lab_pin.sym} 1320 260 0 1 {name=l48 lab=VDC}
-T {MP3: output stage; 4u/0.13u sources the 50 uA the replica needs for 1 mA in the shunt at ss 0 C} 1240 305 0 0 0.12 0.12 {}
+T {MP3: output stage; 4u/0.2u sources the 50 uA the replica needs for 1 mA in the shunt at ss 0 C; L = 0.2u cuts its off-state leakage at ff 70 C, which the replica multiplies by 20 to 70} 1240 305 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MR w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l49 lab=G}
 C {lab_pin.sym} -20 520 0 0 {name=l50 lab=G}
 C {lab_pin.sym} 20 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l52 lab=VSS}
 T {MR: gate pull-down, diode replica of the shunt (1/20): holds G at the shunt threshold at every corner, shunt = 20 x I(MP3)} -60 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MNS w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 1 {name=l53 lab=G}
-C {lab_pin.sym} 240 520 0 0 {name=l54 lab=B1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MS w=20u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 490 0 1 {name=l53 lab=VDC}
+C {lab_pin.sym} 240 520 0 0 {name=l54 lab=G}
 C {lab_pin.sym} 280 550 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 280 520 0 1 {name=l56 lab=VSS}
-T {MNS: I_B sink on G: absorbs the MP3 leakage at ff 70 C (10 nA) that the replica would multiply by 20-70} 200 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MS w=20u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 490 0 1 {name=l57 lab=VDC}
-C {lab_pin.sym} 500 520 0 0 {name=l58 lab=G}
-C {lab_pin.sym} 540 550 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 540 520 0 1 {name=l60 lab=VSS}
-T {MS: shunt; 20u/0.13u in 8 fingers sinks 1 mA at Vgs 0.8 V at ss 0 C; L = 0.13u leaks least (24 nA at ff 70 C, Vgs = 0)} 460 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CFF w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 780 490 0 1 {name=l61 lab=VDC}
-C {lab_pin.sym} 780 550 0 1 {name=l62 lab=G}
-T {CFF: feed-forward VDC to G (R6), 38 fF, about the shunt gate capacitance; larger slowed the cold start by 26 % (8u) and more} 720 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CC w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 1 {name=l63 lab=Y}
-C {lab_pin.sym} 1040 550 0 1 {name=l64 lab=X}
-T {CC: Miller compensation across stage 2 (6 fF): makes X the dominant pole; without it the loop limit-cycles 0.6 to 1.5 V} 980 565 0 0 0.12 0.12 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CY w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 1 {name=l65 lab=VDC}
-C {lab_pin.sym} 1300 550 0 1 {name=l66 lab=Y}
-T {CY: holds Y at VDC while VDC ramps (cold start): without it Y lags, MP3 turns on and the start stalls at 0.5 V} 1240 565 0 0 0.12 0.12 {}
+T {MS: shunt; 20u/0.13u in 8 fingers sinks 1 mA at Vgs 0.8 V at ss 0 C; L = 0.13u leaks least (24 nA at ff 70 C, Vgs = 0)} 200 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=CFF w=5u l=5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 520 490 0 1 {name=l57 lab=VDC}
+C {lab_pin.sym} 520 550 0 1 {name=l58 lab=G}
+T {CFF: feed-forward VDC to G (R6), 38 fF, about the shunt gate capacitance; larger slowed the cold start by 26 % (8u) and more} 460 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CC w=2u l=2u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 780 490 0 1 {name=l59 lab=Y}
+C {lab_pin.sym} 780 550 0 1 {name=l60 lab=X}
+T {CC: Miller compensation across stage 2 (6 fF): makes X the dominant pole; without it the loop limit-cycles 0.6 to 1.5 V} 720 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CY w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1040 490 0 1 {name=l61 lab=VDC}
+C {lab_pin.sym} 1040 550 0 1 {name=l62 lab=Y}
+T {CY: 54 fF, holds Y near VDC while VDC ramps (cold start): without it Y lags, MP3 turns on and the start stalls at 0.5 V; 4u still let ff 70 C sag to 0.6 V after the start} 980 565 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 520 0 0 {name=CX w=4u l=4u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1300 490 0 1 {name=l63 lab=X}
+C {lab_pin.sym} 1300 550 0 1 {name=l64 lab=VSS}
+T {CX: 24 fF, keeps X low while VDC and Y ramp (CC would lift X and trip the chain during the start); CC 2u with CX 4u is the pair that stayed stable at all three corners} 1240 565 0 0 0.12 0.12 {}

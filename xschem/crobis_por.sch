@@ -4,37 +4,37 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD1 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD1 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MD2 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MD2 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l5 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 880 0 0 1 {name=l6 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l7 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l8 sig_type=std_logic lab=tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MD3 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MD3 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l9 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1780 0 0 1 {name=l10 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l11 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l12 sig_type=std_logic lab=d2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MD4 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MD4 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 30 0 0 {name=l13 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2680 0 0 1 {name=l14 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 2720 -30 0 0 {name=l15 sig_type=std_logic lab=d3}
 C {devices/lab_pin.sym} 2720 0 0 0 {name=l16 sig_type=std_logic lab=d3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MD5 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 0 0 0 {name=MD5 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 30 0 0 {name=l17 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 3580 0 0 1 {name=l18 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 3620 -30 0 0 {name=l19 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 3620 0 0 0 {name=l20 sig_type=std_logic lab=d4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MD6 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 0 0 0 {name=MD6 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4520 30 0 0 {name=l21 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 4480 0 0 1 {name=l22 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 4520 -30 0 0 {name=l23 sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 4520 0 0 0 {name=l24 sig_type=std_logic lab=d5}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MD7 l=0.3u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MD7 l=0.3u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 330 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -20 300 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l27 sig_type=std_logic lab=d6}
@@ -42,22 +42,22 @@ C {devices/lab_pin.sym} 20 300 0 0 {name=l28 sig_type=std_logic lab=d6}
 C {sg13g2_pr/cap_cmim.sym} 900 300 0 0 {name=C1 model=cap_cmim w=21e-6 l=21e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l29 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l30 sig_type=std_logic lab=tap}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MP1 l=9u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MP1 l=7.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l31 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 1780 300 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l33 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 1820 300 0 0 {name=l34 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=MP2 l=9u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 300 0 0 {name=MP2 l=7.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2720 330 0 0 {name=l35 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 2680 300 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 270 0 0 {name=l37 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2720 300 0 0 {name=l38 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 300 0 0 {name=MP3 l=9u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 300 0 0 {name=MP3 l=7.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 330 0 0 {name=l39 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 3580 300 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 270 0 0 {name=l41 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 3620 300 0 0 {name=l42 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 300 0 0 {name=MP4 l=9u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 300 0 0 {name=MP4 l=7.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4520 330 0 0 {name=l43 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 4480 300 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4520 270 0 0 {name=l45 sig_type=std_logic lab=p3}
@@ -95,170 +95,155 @@ C {devices/lab_pin.sym} 4520 600 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MN7 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l71 sig_type=std_logic lab=n6}
 C {devices/lab_pin.sym} -20 900 0 1 {name=l72 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l73 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l73 sig_type=std_logic lab=nh}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MN8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 870 0 0 {name=l75 sig_type=std_logic lab=n7}
+C {devices/lab_pin.sym} 920 870 0 0 {name=l75 sig_type=std_logic lab=nh}
 C {devices/lab_pin.sym} 880 900 0 1 {name=l76 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l77 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MN9 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l79 sig_type=std_logic lab=nh}
-C {devices/lab_pin.sym} 1780 900 0 1 {name=l80 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 1820 930 0 0 {name=l81 sig_type=std_logic lab=n9}
+C {devices/lab_pin.sym} 1780 900 0 1 {name=l80 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1820 930 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 900 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 900 0 0 {name=MN10 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 870 0 0 {name=l83 sig_type=std_logic lab=n9}
-C {devices/lab_pin.sym} 2680 900 0 1 {name=l84 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 2720 930 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2720 900 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 870 0 0 {name=l87 sig_type=std_logic lab=nh}
-C {devices/lab_pin.sym} 3580 900 0 1 {name=l88 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 3620 930 0 0 {name=l89 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 900 0 0 {name=MI1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 930 0 0 {name=l83 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 2680 900 0 1 {name=l84 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 2720 870 0 0 {name=l85 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 2720 900 0 0 {name=l86 sig_type=std_logic lab=VDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 900 0 0 {name=MI1N l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 870 0 0 {name=l87 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 3580 900 0 1 {name=l88 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 3620 930 0 0 {name=l89 sig_type=std_logic lab=ni}
 C {devices/lab_pin.sym} 3620 900 0 0 {name=l90 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 900 0 0 {name=MI1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4520 930 0 0 {name=l91 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 4480 900 0 1 {name=l92 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 4520 870 0 0 {name=l93 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 4520 900 0 0 {name=l94 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MI1N l=3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l95 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} -20 1200 0 1 {name=l96 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l97 sig_type=std_logic lab=ni}
-C {devices/lab_pin.sym} 20 1200 0 0 {name=l98 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1200 0 0 {name=MI1L l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1170 0 0 {name=l99 sig_type=std_logic lab=ni}
-C {devices/lab_pin.sym} 880 1200 0 1 {name=l100 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 920 1230 0 0 {name=l101 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1200 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CS model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1170 0 0 {name=l103 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 1800 1230 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1230 0 0 {name=l105 sig_type=std_logic lab=PGOOD}
-C {devices/lab_pin.sym} 2680 1200 0 1 {name=l106 sig_type=std_logic lab=sb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 900 0 0 {name=MI1L l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 870 0 0 {name=l91 sig_type=std_logic lab=ni}
+C {devices/lab_pin.sym} 4480 900 0 1 {name=l92 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 4520 930 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4520 900 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l95 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1200 0 0 {name=MOP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1230 0 0 {name=l97 sig_type=std_logic lab=PGOOD}
+C {devices/lab_pin.sym} 880 1200 0 1 {name=l98 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 920 1170 0 0 {name=l99 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 920 1200 0 0 {name=l100 sig_type=std_logic lab=VDC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1170 0 0 {name=l101 sig_type=std_logic lab=PGOOD}
+C {devices/lab_pin.sym} 1780 1200 0 1 {name=l102 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 1820 1230 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 1200 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=MPH l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1230 0 0 {name=l105 sig_type=std_logic lab=h}
+C {devices/lab_pin.sym} 2680 1200 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 1170 0 0 {name=l107 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 2720 1200 0 0 {name=l108 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1200 0 0 {name=MON l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1170 0 0 {name=l109 sig_type=std_logic lab=PGOOD}
-C {devices/lab_pin.sym} 3580 1200 0 1 {name=l110 sig_type=std_logic lab=sb}
-C {devices/lab_pin.sym} 3620 1230 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 3620 1200 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=MPH l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4520 1230 0 0 {name=l113 sig_type=std_logic lab=h}
-C {devices/lab_pin.sym} 4480 1200 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 4520 1170 0 0 {name=l115 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 4520 1200 0 0 {name=l116 sig_type=std_logic lab=VDC}
-C {sg13g2_pr/cap_cmim.sym} 0 1500 0 0 {name=CH model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 1470 0 0 {name=l117 sig_type=std_logic lab=h}
-C {devices/lab_pin.sym} 0 1530 0 0 {name=l118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1500 0 0 {name=MR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1530 0 0 {name=l119 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 880 1500 0 1 {name=l120 sig_type=std_logic lab=VDC}
-C {devices/lab_pin.sym} 920 1470 0 0 {name=l121 sig_type=std_logic lab=h}
-C {devices/lab_pin.sym} 920 1500 0 0 {name=l122 sig_type=std_logic lab=h}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MGR l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1470 0 0 {name=l123 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 1780 1500 0 1 {name=l124 sig_type=std_logic lab=VDC}
+C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=CH model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 1170 0 0 {name=l109 sig_type=std_logic lab=h}
+C {devices/lab_pin.sym} 3600 1230 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=MR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1230 0 0 {name=l111 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 4480 1200 0 1 {name=l112 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 4520 1170 0 0 {name=l113 sig_type=std_logic lab=h}
+C {devices/lab_pin.sym} 4520 1200 0 0 {name=l114 sig_type=std_logic lab=h}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MGR l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l115 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} -20 1500 0 1 {name=l116 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 1470 0 0 {name=l119 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 880 1500 0 1 {name=l120 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 920 1530 0 0 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 1500 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 1470 0 0 {name=l123 sig_type=std_logic lab=PGOOD}
+C {devices/lab_pin.sym} 1780 1500 0 1 {name=l124 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 1820 1530 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 1500 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1500 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 2720 1470 0 0 {name=l127 sig_type=std_logic lab=s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1500 0 0 {name=MRS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 1470 0 0 {name=l127 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2680 1500 0 1 {name=l128 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 2720 1530 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2720 1500 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1500 0 0 {name=MRP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 3620 1470 0 0 {name=l131 sig_type=std_logic lab=PGOOD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 1500 0 0 {name=MRS2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3620 1470 0 0 {name=l131 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 3580 1500 0 1 {name=l132 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 3620 1530 0 0 {name=l133 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3620 1500 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1500 0 0 {name=MRT l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 4520 1470 0 0 {name=l135 sig_type=std_logic lab=tap}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1500 0 0 {name=MRS3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1470 0 0 {name=l135 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 4480 1500 0 1 {name=l136 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 4520 1530 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4520 1500 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MRS1 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 1770 0 0 {name=l139 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} -20 1800 0 1 {name=l140 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 20 1830 0 0 {name=l141 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 1800 0 0 {name=l142 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MRS2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1770 0 0 {name=l143 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 880 1800 0 1 {name=l144 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 920 1830 0 0 {name=l145 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 1800 0 0 {name=l146 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1800 0 0 {name=MRS3 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1770 0 0 {name=l147 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 1780 1800 0 1 {name=l148 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} 1820 1830 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1820 1800 0 0 {name=l150 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDC}
 C {devices/opin.sym} -400 60 0 0 {name=p2 lab=PGOOD}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VSS}
 T {crobis_por: power-on detector. Trip from a ratio of a PMOS stack (gates VSS) and an NMOS stack (gates on tap = 6/7 VDC):} 0 -260 0 0 0.4 0.4 {}
-T {Vthn and Vthp skews cancel; hysteresis by a switched part of the NMOS stack; brown-out release from a held copy of VDC (no bias current).} 0 -230 0 0 0.4 0.4 {}
+T {Vthn and Vthp skews cancel; hysteresis by a switched part of the NMOS stack; brown-out release from a held copy of VDC (no bias current). The tap is never reset: it stays 6/7 VDC on every edge.} 0 -230 0 0 0.4 0.4 {}
 T {MD1: divider top: 7 equal diodes, each well on its own
-source, so tap = 6/7 VDC for any Vth; W/L 67
-keeps the stack current >> NMOS gate leakage at
-tt (about 10 nA at 1.0 V)} 90 -60 0 0 0.25 0.25 {}
+source, so tap = 6/7 VDC for any Vth; W/L 667 so
+the stack carries 0.46 nA at ss 0 C, 0.6 V, 7x
+the sense-gate leakage (tap within 2 % of 6/7 VDC
+on the slow ramp), and 66 nA at 1.0 V tt} 90 -60 0 0 0.25 0.25 {}
 T {MD2: divider element, equal to MD1} 990 -60 0 0 0.25 0.25 {}
 T {MD3: divider element, equal to MD1} 1890 -60 0 0 0.25 0.25 {}
 T {MD4: divider element, equal to MD1} 2790 -60 0 0 0.25 0.25 {}
 T {MD5: divider element, equal to MD1} 3690 -60 0 0 0.25 0.25 {}
 T {MD6: divider element, equal to MD1} 4590 -60 0 0 0.25 0.25 {}
 T {MD7: divider element, equal to MD1} 90 240 0 0 0.25 0.25 {}
-T {C1: 0.66 pF: tap follows 6/7 VDC on fast edges with
-no bias current (R10); swamps the ~0.2 pF sense
-gates} 990 240 0 0 0.25 0.25 {}
-T {MP1: sense pull-up, 4 x 0.3/9 = W/L 1/120: with the
-NMOS stack its strength ratio puts the trip near
-0.62 V; the trip is (Vtp - k Vtn)/(1 - k a), so
-Vthn/Vthp skews cancel for k near 1} 1890 240 0 0 0.25 0.25 {}
-T {MP2: sense pull-up, equal to MP1 (series: L 36 um,
-small area so S moves fast)} 2790 240 0 0 0.25 0.25 {}
-T {MP3: sense pull-up, equal to MP1 (series: L 36 um,
-small area so S moves fast)} 3690 240 0 0 0.25 0.25 {}
-T {MP4: sense pull-up, equal to MP1 (series: L 36 um,
-small area so S moves fast)} 4590 240 0 0 0.25 0.25 {}
-T {MN1: sense pull-down, gate on tap; 8 x 0.15/10 (W/L
-1/533) sets about 120 nA at VDC = 1.0 V} 90 540 0 0 0.25 0.25 {}
+T {C1: 0.66 pF: on fast edges the tap follows VDC at
+0.86..0.93 x VDC (at or above 6/7, so never
+early) with no bias current (R10)} 990 240 0 0 0.25 0.25 {}
+T {MP1: sense pull-up, 4 x 0.3/7.3 = W/L 1/97: against
+the NMOS stack it puts the rise at 0.62 V; the
+trip is (Vtp - k Vtn)/(1 - k a), so Vthn/Vthp
+skews cancel for k near 1} 1890 240 0 0 0.25 0.25 {}
+T {MP2: sense pull-up, equal to MP1 (series: L 29 um,
+small area so s moves fast)} 2790 240 0 0 0.25 0.25 {}
+T {MP3: sense pull-up, equal to MP1 (series: L 29 um,
+small area so s moves fast)} 3690 240 0 0 0.25 0.25 {}
+T {MP4: sense pull-up, equal to MP1 (series: L 29 um,
+small area so s moves fast)} 4590 240 0 0 0.25 0.25 {}
+T {MN1: sense pull-down, gate on tap; 7 x 0.15/10 (W/L
+1/467) in the rise; about 150 nA at VDC = 1.0 V} 90 540 0 0 0.25 0.25 {}
 T {MN2: sense pull-down, equal to MN1} 990 540 0 0 0.25 0.25 {}
 T {MN3: sense pull-down, equal to MN1} 1890 540 0 0 0.25 0.25 {}
 T {MN4: sense pull-down, equal to MN1} 2790 540 0 0 0.25 0.25 {}
 T {MN5: sense pull-down, equal to MN1} 3690 540 0 0 0.25 0.25 {}
 T {MN6: sense pull-down, equal to MN1} 4590 540 0 0 0.25 0.25 {}
 T {MN7: sense pull-down, equal to MN1} 90 840 0 0 0.25 0.25 {}
-T {MN8: sense pull-down, equal to MN1} 990 840 0 0 0.25 0.25 {}
-T {MN9: hysteresis part: MN9-MN10 add 2/8 of length once
-PGOOD is good, lowering the fall trip ~100 mV} 1890 840 0 0 0.25 0.25 {}
-T {MN10: sense pull-down, equal to MN1} 2790 840 0 0 0.25 0.25 {}
-T {MSW: shorts MN9-MN10 while not good (sb high):
-hysteresis switch, Ron << stack} 3690 840 0 0 0.25 0.25 {}
-T {MI1P: INV1 pull-up, strong: sb = VDC (not good) down to
-0.2 V} 4590 840 0 0 0.25 0.25 {}
+T {MN8: hysteresis part: adds 1/7 of length once PGOOD is
+good, lowering the fall ~50 mV static, 90..120 mV
+on the 12 mV/us ramp} 990 840 0 0 0.25 0.25 {}
+T {MSW: shorts MN8 while not good (sb high): hysteresis
+switch, Ron << stack} 1890 840 0 0 0.25 0.25 {}
+T {MI1P: INV1 pull-up, strong: sb follows VDC (not good)
+from 0.2 V on a 10 us ramp at ff 70 C} 2790 840 0 0 0.25 0.25 {}
 T {MI1N: INV1 pull-down, weak: switches near 0.6 VDC,
-above the sense node's coupled rise on ramps} 90 1140 0 0 0.25 0.25 {}
+above the sense node's coupled rise on ramps} 3690 840 0 0 0.25 0.25 {}
 T {MI1L: lockout: INV1 cannot pull sb low until VDC is
-above a threshold} 990 1140 0 0 0.25 0.25 {}
-T {CS: 24 fF: holds the sense node low on 0.1 to 10 us
-ramps (early_v)} 1890 1140 0 0 0.25 0.25 {}
-T {MOP: PGOOD pull-up, 50 fF load in ~1 ns} 2790 1140 0 0 0.25 0.25 {}
+above a threshold} 4590 840 0 0 0.25 0.25 {}
+T {CS: 14 fF: holds the sense node low on 0.1 to 10 us
+ramps (early_v); small so s follows the slow ramp
+(hysteresis)} 90 1140 0 0 0.25 0.25 {}
+T {MOP: PGOOD pull-up, 50 fF load in ~1 ns} 990 1140 0 0 0.25 0.25 {}
 T {MON: PGOOD pull-down, 2x MOP so PGOOD is low at 0.2 V
-and falls fast on release} 3690 1140 0 0 0.25 0.25 {}
+and falls fast on release} 1890 1140 0 0 0.25 0.25 {}
 T {MPH: H follows VDC with tau ~0.3 us (with CH): slow
-ramps do not trigger the release} 4590 1140 0 0 0.25 0.25 {}
-T {CH: 0.18 pF hold for H} 90 1440 0 0 0.25 0.25 {}
+ramps do not trigger the release} 2790 1140 0 0 0.25 0.25 {}
+T {CH: 0.18 pF hold for H} 3690 1140 0 0 0.25 0.25 {}
 T {MR: brown-out: on when VDC falls > |Vtp| below H,
-drives gr; no current when VDC is steady} 990 1440 0 0 0.25 0.25 {}
-T {MGR: weak pull-down keeps gr low when MR is off} 1890 1440 0 0 0.25 0.25 {}
+drives gr; no current when VDC is steady} 4590 1140 0 0 0.25 0.25 {}
+T {MGR: weak pull-down keeps gr low when MR is off} 90 1440 0 0 0.25 0.25 {}
 T {MRN: release: pulls the sense node low at once on a
-brown-out} 2790 1440 0 0 0.25 0.25 {}
+brown-out} 990 1440 0 0 0.25 0.25 {}
 T {MRP: release: pulls PGOOD low on a brown-out, also
-while VDC is below 0.3 V} 3690 1440 0 0 0.25 0.25 {}
-T {MRT: resets tap after a brown-out so the next ramp
-starts from 6/7 VDC} 4590 1440 0 0 0.25 0.25 {}
+while VDC is below 0.3 V} 1890 1440 0 0 0.25 0.25 {}
 T {MRS1: drains the charge the PMOS stack holds after a
-brown-out} 90 1740 0 0 0.25 0.25 {}
-T {MRS2: as MRS1} 990 1740 0 0 0.25 0.25 {}
-T {MRS3: as MRS1} 1890 1740 0 0 0.25 0.25 {}
+brown-out (without them the ff slow-ramp rise
+drops 50 mV)} 2790 1440 0 0 0.25 0.25 {}
+T {MRS2: as MRS1} 3690 1440 0 0 0.25 0.25 {}
+T {MRS3: as MRS1} 4590 1440 0 0 0.25 0.25 {}

@@ -1,0 +1,50 @@
+# Crobis start bench (a command bench): cold start at -12 dBm available.
+# Definitions (architecture): every node at 0 V, source on at t = 0 at -12 dBm available (vs = 0.159 V);
+# t90 = the first time VDC reaches 90 % of the final VDC of a warm run (same source, corner and band,
+# started at VDC = 1.0 V and settled), so a start that stalls low never reaches it and fails (R7, R11).
+# Prints t90_ns, final_match_pct (cold run's final VDC against the warm run's, R11), vdc_final_v, and
+# pgood_vdc_v: VDC at PGOOD's first assertion during the cold start, which must not come before the
+# detector's threshold (second review, case 2: a -12 dBm start rises at a few mV/ns).
+set here [file dirname [info script]]
+source [file join $here lib.tcl]
+source [file join $here .. meas meas.tcl]
+namespace import ::crobis::meas::*
+
+set cfg [::crobis::bench::setup start]
+set f [dict get $cfg f]
+set band [dict get $cfg band]
+set vs [expr {sqrt(400.0 * 1e-3 * pow(10.0, -12.0 / 10.0))}]
+set tstop 3.0e-6
+set tmax [expr {1.0 / ($f * 100.0)}]
+
+proc deck {tag init} {
+    global f band vs tstop tmax
+    set body [::crobis::bench::preamble "crobis start: band $band, $tag"]
+    append body "\nxlink SRCP RFN crobis_link vs=$vs f=$f\n[::crobis::bench::dut]"
+    append body "\n.option method=gear reltol=1e-4\n.save v(vdc) v(pgood)\n$init"
+    return $body
+}
+# Warm: VDC held at 1.0 V for the operating point, then released.
+set warm [readraw [::crobis::bench::run warm [deck warm ".ic v(vdc)=1.0\n.tran $tmax $tstop 0 $tmax"]]]
+# Cold: uic with no initial conditions starts every node at 0 V.
+set cold [readraw [::crobis::bench::run cold [deck cold ".tran $tmax $tstop 0 $tmax uic"]]]
+
+set tw [vec $warm time]
+lassign [window $tw $f 40] a b
+set vwarm [mean $tw [vec $warm v(vdc)] $a $b]
+set tc [vec $cold time]
+set vc [vec $cold v(vdc)]
+lassign [window $tc $f 40] a b
+set vcold [mean $tc $vc $a $b]
+set t90 [cross $tc $vc [expr {0.9 * $vwarm}] rise]
+if {$t90 eq ""} {
+    puts stderr [format "start: VDC never reached 90 %% of the warm run's %.4f V (cold run ends at %.4f V)" $vwarm $vcold]
+    exit 1
+}
+::crobis::bench::say t90_ns [expr {$t90 * 1e9}]
+::crobis::bench::say final_match_pct [expr {100.0 * abs($vcold - $vwarm) / $vwarm}]
+::crobis::bench::say vdc_final_v $vwarm
+# PGOOD is asserted while V(PGOOD) > 0.5 V(VDC), judged where VDC >= 0.2 V.
+set pgvdc ""
+foreach x $vc y [vec $cold v(pgood)] { if {$x >= 0.2 && $y > 0.5 * $x} { set pgvdc $x; break } }
+if {$pgvdc eq ""} { puts "pgood: not asserted in the cold start" } else { ::crobis::bench::say pgood_vdc_v $pgvdc }

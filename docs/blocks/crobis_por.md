@@ -1,99 +1,114 @@
-# crobis_por: power-on detector (first cut)
+# crobis_por: power-on detector (second cut)
 
-Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (39 kit devices, the reason for each size
+Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (36 kit devices, the reason for each size
 beside it), symbol `xschem/crobis_por.sym`, bench `bench/pgood.sp`. No bias current: the detector
 runs from VDC and draws only its own sense current and leakage.
 
 ## Topology
 
-- **Divider.** Seven equal PMOS diodes (MD1..MD7, 20/0.3, each n-well on its own source) set
+- **Divider.** Seven equal PMOS diodes (MD1..MD7, 200/0.3, ng 40, each n-well on its own source) set
   tap = 6/7 VDC whatever the thresholds are. C1 (cap_cmim, 0.66 pF) from VDC onto tap makes the tap
-  follow fast edges without any bias current (R10).
-- **Current-starved sense.** A PMOS stack (MP1..MP4, 4 x 0.3/9, gates on VSS) pulls the sense node
-  `s` up. An NMOS stack (MN1..MN10, 10 x 0.15/10, gates on tap) pulls it down. The node trips where
+  follow fast edges without any bias current (R10). Nothing resets the tap.
+- **Current-starved sense.** A PMOS stack (MP1..MP4, 4 x 0.3/7.3, gates on VSS) pulls the sense node
+  `s` up. An NMOS stack (MN1..MN8, 8 x 0.15/10, gates on tap) pulls it down. The node trips where
   the two currents are equal.
-- **Hysteresis.** MSW (gate `sb`) shorts MN9..MN10 while PGOOD is low. Once PGOOD is good the NMOS
-  stack is 10/8 longer, so the fall trip is lower by about 90 mV.
-- **Inverters.** INV1 (MI1P 0.5/0.13; MI1N 0.15/3 in series with the lockout MI1L, whose gate is on
-  VDC) drives `sb`. INV2 (MOP 1/0.13, MON 2/0.13) drives PGOOD. The lockout keeps `sb` high at
-  VDC < 0.3 V. MON is twice MOP so that PGOOD stays low at 0.2 V.
+- **Hysteresis.** MSW (gate `sb`) shorts MN8 while PGOOD is low. Once PGOOD is good the NMOS stack
+  is 8/7 longer, so the fall trip is lower.
+- **Inverters.** INV1 (MI1P 1/0.13; MI1N 0.15/3 in series with the lockout MI1L, whose gate is on
+  VDC) drives `sb`. INV2 (MOP 1/0.13, MON 2/0.13) drives PGOOD. CS (14 fF) holds `s` low on fast
+  ramps.
 - **Brown-out release (R10), no bias current.**
   - H is a copy of VDC held by CH (0.18 pF) through MPH (0.15/10, tau about 0.3 us).
   - MR (PMOS, source H, gate VDC) drives `gr` once VDC falls about |Vtp| below H.
-  - `gr` then:
-    - pulls `s` low (MRN) and PGOOD low (MRP);
-    - resets tap (MRT);
-    - drains the charge that the PMOS stack holds (MRS1..MRS3).
+  - `gr` then pulls `s` low (MRN) and PGOOD low (MRP), and drains the PMOS stack's nodes
+    (MRS1..MRS3).
   - MGR keeps `gr` low while VDC is steady or slow. Slow ramps never trigger MR.
 
-## How the trip's corner spread is computed
+The trip follows V_trip = (Vtp - k Vtn)/(1 - k a), with a = 6/7 and k = sqrt(bn/bp). A common
+threshold shift moves it by d (1 - k)/(1 - k a), so the stacks are sized for k near 1 (R9).
 
-In strong and moderate inversion, the balance sqrt(bn)(a V - Vtn) = sqrt(bp)(V - Vtp), with a = 6/7,
-gives:
+## What the second cut changed, and why
 
-    V_trip = (Vtp - k Vtn) / (1 - k a),   k = sqrt(bn/bp)
+The first cut tripped at 0.48 V at ss 0 C on every rising ramp. `build/hand/por2/it` (debug copies
+of the bench that also save `tap`) showed two causes.
 
-A common threshold shift d moves the trip by d (1 - k)/(1 - k a). The stack ratios were therefore
-chosen for k near 1, so that Vthn and Vthp skews cancel (R9). Temperature moves both thresholds the
-same way, so it cancels the same way.
+1. **The tap reset.** MRT pulled the tap to VSS while `gr` was high. At ss 0 C, H decays slowly
+   after a brown-out, so `gr` stayed high while VDC climbed back from 0 to 0.2 V. The tap then
+   started the slow ramp 0.15 V below 6/7 VDC, and the 80 pA divider could not restore it in
+   100 us: tap/VDC was 0.49 at 0.3 V and 0.72 at 0.6 V. MRT is removed. Removing it alone gave
+   tap/VDC = 0.83..0.85 and a rise of 0.652 V at ss.
+2. **Too little divider current against the sense-gate leakage.** The 15 um2 of NMOS sense gate
+   leaks about 70 pA at tap 0.55 V and 1.4 nA at tap 1.05 V at ss 0 C (6.8 nA and 34 nA at 1.05 V
+   at tt and ff). The old stack carried 46 pA at 0.6 V at ss 0 C. So the tap sagged during the 1.2 V holds,
+   and the slow fall came 80 mV below the static one. The diodes are now 10 times wider: 0.46 nA
+   at 0.6 V at ss 0 C, and 66 nA at 1.0 V tt. On the slow ramp of the final design, between 0.5
+   and 1.0 V, tap/VDC is now:
+   - 0.840..0.858 at ss (0.849 at 0.6 V);
+   - 0.851..0.858 at tt;
+   - 0.857 at ff.
 
-The spread comes from DC sweeps. The first sweeps used an ideal tap (`build/hand/por/char/bal2.py`).
-The last ones were run on the netlisted block, sweeping up and then down (`build/hand/por/it/dcs.sp`):
+A resistor divider was weighed. Its current moves only about 2x over the corners, against 144x for
+the diodes. But rhigh would need about 80 Mohm, which is tens of thousands of squares. A capacitive
+divider (C2 to VSS, with C1 at 6:1) was also tried: with C2 = 0.1 pF, and without the stronger stack,
+the tap drifted above 6/7 VDC after the brown-outs, and the ss rise went to 0.727 V. It was dropped.
 
-| corner | static rise (V) | static fall (V) |
-|---|---|---|
-| tt 27 C | 0.625 | 0.535 |
-| ss 0 C (wcs) | 0.595 | 0.535 |
-| ff 70 C (bcs) | 0.635 | 0.535 |
+With the tap holding, the sense was retuned:
+- MP 9 to 7.3 um, to bring the rise back to 0.62 V;
+- hysteresis part 2 of 10 to 1 of 8, so the hysteresis on the 12 mV/us ramp at ss stays under
+  150 mV (with 2 of 9 it reached 149 mV at the nominal corner);
+- MI1P 0.5 to 1 um and CS 24 to 14 fF. A smaller CS shortens the lag of `s` on the slow ramp. The
+  wider MI1P keeps `sb` following VDC from 0.2 V on the 10 us ramp at ff 70 C: with CS 14 fF and the
+  old MI1P, PGOOD asserted at 0.217 V there.
 
-The spread is 0.615 +- 0.020 V before mismatch, inside the +-60 mV target.
+Device count went from 39 to 36 (MRT and two NMOS stack devices removed).
 
-For comparison, one device threshold alone (10 nA, W/L 1) moves +79/-89 mV over the same corners.
+## What ran
 
-## What the bench showed
-
-`bench/pgood.sp` runs the PWL sequence (steps 1-4 of the brief, plus a 25 us hold at 1.0 V).
-
-Copies of it ran in `build/hand/por/mc/`:
+The runs are copies of `bench/pgood.sp` on the netlisted schematic (`build/netlist/crobis_por.spice`),
+in `build/hand/por2/mc/`:
 - at three corners: tt 27 C; ss 0 C with res/cap wcs; ff 70 C with res/cap bcs;
-- nominal, and with `mos_*_mismatch` and `.option seed=1..10`.
+- nominal, and with `mos_<corner>_mismatch` and `.option seed=1..30`.
 
-Each run takes 12 s.
+Each run takes about 13 s. The table gives the nominal value, then [min .. max] over seeds 1..30.
 
-| figure | tt nominal | tt seeds 1-10 | ss nominal | ss seeds 1-10 | ff nominal | ff seeds 1-10 |
-|---|---|---|---|---|---|---|
-| rise_v (V) | 0.604 | 0.588 .. 0.616 | **0.480** | **0.476 .. 0.484** | 0.656 | 0.634 .. 0.679 |
-| hyst_v (mV) | 97 | 91 .. 102 | 56 | **37** .. 88 | 147 | 132 .. **160** |
-| early_v (V) | 0.584 | 0.579 .. 0.587 | **0.480** | **0.476 .. 0.484** | 0.656 | 0.634 .. 0.679 |
-| release_lag_v (mV) | -54 | -78 .. -43 | -118 | -158 .. -107 | -96 | -126 .. -82 |
-| i_por_na | 124 | 121 .. 128 | 99 | 97 .. 100 | 506 | 418 .. 618 |
+| figure | tt 27 C | ss 0 C (wcs) | ff 70 C (bcs) |
+|---|---|---|---|
+| rise_v (V) | 0.626 [0.609 .. 0.641] | 0.624 [0.607 .. 0.639] | 0.627 [0.597 .. 0.671] |
+| fall_v (V) | 0.532 [0.517 .. 0.547] | 0.506 [0.485 .. 0.524] | 0.536 [0.511 .. 0.575] |
+| hyst_v (mV) | 93 [89 .. 97] | 118 [113 .. 123] | 91 [83 .. 99] |
+| early_v (V) | 0.626 [0.609 .. 0.641] | 0.624 [0.607 .. 0.639] | 0.627 [0.597 .. 0.671] |
+| release_lag_v (mV) | -39 [-55 .. -14] | -43 [-64 .. -18] | -88 [-124 .. -51] |
+| i_por_na | 220 [215 .. 226] | 123 [121 .. 126] | 2072 [1969 .. 2291] |
 
-Notes on the table:
-- **tt meets every budget.** The slow-ramp release happens 43 to 78 mV *above* the fall threshold.
-- **ff meets** the rise and early rows. The hysteresis goes up to 160 mV on 2 of the 10 seeds, above
-  the 150 mV budget; the locked row asks only >= 50 mV.
+Against the budgets, over all 90 samples and the three nominals:
+- **rise:** 0.597 to 0.671 V, inside 0.62 +- 80 mV and the locked 0.52..0.72 V.
+- **hysteresis:** 83 to 123 mV, inside 80..150 mV.
+- **early_v:** at least 0.597 V. In every run the lowest asserted VDC is on the slow ramp itself;
+  the fast ramps and the rises after the dropouts assert higher.
+- **release lag:** -124 to -14 mV, so the brown-out release always comes above the slow-ramp fall.
+- **current:** 215 to 226 nA at 1.0 V tt, against 250 nA. ff 70 C draws about 2 uA (the divider
+  alone is 0.5 uA there); no budget applies at ff.
 
-## Unmet and why: ss 0 C on ramps
+Static trips of the netlisted block come from a DC sweep up then down, 2 mV steps
+(`build/hand/por2/dcs/`):
 
-On the ramps, ss trips at 0.48 V. Its static trip is 0.595 V. The cause is the divider at ss 0 C:
-- The stack carries about 80 pA at 0.6 V.
-- The NMOS sense gates leak about 37 pA.
-- The static tap ratio sags to 0.834, and the tap time constant is about 0.5 ms.
+| corner | static rise (V) | static fall (V) | static hysteresis (mV) |
+|---|---|---|---|
+| tt 27 C | 0.605 | 0.557 | 48 |
+| ss 0 C | 0.607 | 0.569 | 38 |
+| ff 70 C | 0.609 | 0.555 | 54 |
 
-So on every ramp the tap follows the C1 divider instead of 6/7 VDC: tap/VDC is about 0.72 to 0.80 on
-the way up. That tap is low, so the NMOS stack is weak and the trip comes early.
+## Limits and untested
 
-Raising C1 to 0.9 or 1.3 pF moved the ss trip only to 0.49 or 0.52 V. It also stopped the slow-ramp
-release at ss, because the tap then falls faster than 6/7 VDC.
-
-The ss rows therefore fail:
-- rise_v and early_v (locked row 0.52 to 0.72 V);
-- hyst_v on 2 seeds (37 and 48 mV against >= 50 mV).
-
-The next step is a divider that holds 6/7 at ss 0 C during a 100 us ramp. The options are:
-- a linear C2 that swamps the sense gate capacitance (with C1 scaled to 6:1);
-- more stack current;
-- a smaller sense-gate area.
-
-Not tested: the 300-sample run, band 1 (it does not enter this bench), sf/fs, -40/125 C, and
-a VDC decay slower than 100 ns that starts below 0.9 V.
+- **The hysteresis depends on the ramp rate.** On the 12 mV/us ramp it is 83..123 mV. At DC it is
+  only 38..54 mV, because `s` lags at nA currents: about +20 mV on the rise and -30..-65 mV on the
+  fall. A VDC slower than the bench gets less hysteresis than the table shows. A larger static part
+  (2 of 9) pushes the ss bench figure to the 150 mV edge.
+- Not tested:
+  - the 300-sample run;
+  - sf/fs corners. The trip amplifies a Vthn-Vthp difference by about 1/(1 - a) = 7;
+  - -40/125 C;
+  - band 1 (it does not enter this bench);
+  - a VDC decay slower than 100 ns that starts below 0.9 V.
+- Removing MRS1..MRS3 was tried, to save devices. It lowered the ff slow-ramp rise to 0.573 V, so
+  the state of the PMOS stack's nodes after a brown-out matters at ff; they stay.
