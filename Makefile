@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= pce
 CORNER  ?= tt
 
-.PHONY: all netlist demo test tcltest signoff sim clean
+.PHONY: all netlist demo test tcltest signoff sim design clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -32,6 +32,23 @@ $(NETDIR)/crobis_core.spice: $(NETDIR)/crobis_rect.spice $(NETDIR)/crobis_bank.s
 
 tcltest:
 	tclsh tests/all.tcl
+
+# What CI runs: everything from source, the tcltest cases, signoff on each configuration, the pending list.
+test: netlist tcltest signoff
+	@echo "== signoff/pending (every row, cell and fault not met or not built yet) =="
+	@cat signoff/pending
+
+signoff: netlist
+	@for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || exit 1; done
+
+# The typical-corner demo: PCE and VCR in both bands, through signoff's own benches.
+demo: netlist
+	signoff sim signoff/crobis.toml pce --corner tt
+	signoff sim signoff/crobis.toml vcr --corner tt
+
+# The design benches at one corner (CORNER=tt by default).
+design: netlist
+	for b in lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
 
 sim: netlist
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)

@@ -56,42 +56,42 @@ C {lab_pin.sym} 380 220 0 0 {name=l26 lab=VDC}
 C {lab_pin.sym} 420 250 0 1 {name=l27 lab=SWB}
 C {lab_pin.sym} 420 220 0 1 {name=l28 lab=VSS}
 T {RBB: as RA for SWB} 340 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 220 0 0 {name=CC1 w=4.5u l=4.5u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 220 0 0 {name=CC1 w=9u l=9u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 190 0 1 {name=l29 lab=RFP}
 C {lab_pin.sym} 600 250 0 1 {name=l30 lab=X1}
-T {CC1: 31 fF pump cap of the switch-gate rail, from RFP} 540 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=KC1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CC1: 123 fF pump cap of the switch-gate rail, from RFP; large against HS so the rail leads VDC in a cold start (R7)} 540 265 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 220 0 0 {name=KC1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 190 0 1 {name=l31 lab=RFN}
 C {lab_pin.sym} 780 220 0 0 {name=l32 lab=RFN}
 C {lab_pin.sym} 820 250 0 1 {name=l33 lab=X1}
 C {lab_pin.sym} 820 220 0 1 {name=l34 lab=VSS}
-T {KC1: clamps X1 to RFN - Vt, so X1 rides the differential swing (about 2 x VDC peak)} 740 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=DV1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {KC1: clamps X1 to RFN - Vt, so X1 rides the differential swing; 1u wide for a small drop at the start-up currents} 740 265 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=DV1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 190 0 1 {name=l35 lab=X1}
 C {lab_pin.sym} 980 220 0 0 {name=l36 lab=X1}
 C {lab_pin.sym} 1020 250 0 1 {name=l37 lab=VSW}
 C {lab_pin.sym} 1020 220 0 1 {name=l38 lab=VSS}
-T {DV1: peak diode X1 to VSW} 940 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CC2 w=4.5u l=4.5u model=cap_cmim spiceprefix=X}
+T {DV1: peak diode X1 to VSW, 1u wide like KC1} 940 265 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 440 0 0 {name=CC2 w=9u l=9u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 410 0 1 {name=l39 lab=RFN}
 C {lab_pin.sym} 0 470 0 1 {name=l40 lab=X2}
 T {CC2: as CC1 from RFN} -60 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 440 0 0 {name=KC2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 440 0 0 {name=KC2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 410 0 1 {name=l41 lab=RFP}
 C {lab_pin.sym} 180 440 0 0 {name=l42 lab=RFP}
 C {lab_pin.sym} 220 470 0 1 {name=l43 lab=X2}
 C {lab_pin.sym} 220 440 0 1 {name=l44 lab=VSS}
 T {KC2: as KC1, clamps X2 to RFP - Vt} 140 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=DV2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=DV2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 410 0 1 {name=l45 lab=X2}
 C {lab_pin.sym} 380 440 0 0 {name=l46 lab=X2}
 C {lab_pin.sym} 420 470 0 1 {name=l47 lab=VSW}
 C {lab_pin.sym} 420 440 0 1 {name=l48 lab=VSS}
 T {DV2: as DV1} 340 485 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 440 0 0 {name=HS w=6u l=6u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 440 0 0 {name=HS w=4u l=4u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 410 0 1 {name=l49 lab=VSW}
 C {lab_pin.sym} 600 470 0 1 {name=l50 lab=VSS}
-T {HS: 55 fF hold cap of VSW; the rail is up within tens of RF cycles, before VDC (R7)} 540 485 0 0 0.15 0.15 {}
+T {HS: 25 fF hold cap of VSW: small, so the rail is up within tens of RF cycles, before VDC (R7)} 540 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 440 0 0 {name=ZS1 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 410 0 1 {name=l51 lab=VSW}
 C {lab_pin.sym} 780 440 0 0 {name=l52 lab=VSW}
@@ -120,3 +120,9 @@ C {lab_pin.sym} 380 660 0 0 {name=l68 lab=BAND}
 C {lab_pin.sym} 420 690 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 420 660 0 1 {name=l70 lab=VSS}
 T {MSN: BAND high grounds the switch gate (434 MHz)} 340 705 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MBL w=0.15u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 850 0 1 {name=lbl0 lab=VSW}
+C {lab_pin.sym} 1180 880 0 0 {name=lbl1 lab=VDC}
+C {lab_pin.sym} 1220 910 0 1 {name=lbl2 lab=VSS}
+C {lab_pin.sym} 1220 880 0 1 {name=lbl3 lab=VSS}
+T {MBL: bleeds VSW to VSS in about 2 us once RF stops (a few Mohm at VDC = 1 V), so the switch opens and the on-state pull-downs draw nothing at idle (R3); about 0.5 uA from the pump while RF is on} 1140 925 0 0 0.15 0.15 {}

@@ -1,5 +1,8 @@
 # crobis_lim: NMOS shunt limiter (first cut)
 
+**Second attempt (real-macro step bench): the schematic is unchanged; vdc_max is still not met.** See
+"Second attempt" at the end.
+
 Ports `VDC VSS`. Schematic `xschem/crobis_lim.sch` (symbol `xschem/crobis_lim.sym`), design bench
 `bench/lim.sp`. Status: the DC window, idle budgets, sink budget and small-signal stability are met at
 tt 27 C, ss 0 C and ff 70 C; the fast-step requirement (VDC <= 1.25 V for 0.8 mA steps) is **not met**,
@@ -138,3 +141,79 @@ Mismatch: the onset carries 6 x the threshold mismatch of the stacks, so some te
 expected and no samples were run. Also untested: sf/fs, -40 and 125 C, the whole macro's clamp, idle and
 start benches, and thin-oxide stress in the step runs (VDC goes far above 1.5 V there, a consequence of
 the failed clamp).
+
+## Second attempt: the block on the real macro, and a fast path tried
+
+The schematic and `bench/lim.sp` (ideal-source I-V, steps and ringing) are unchanged. No fast-path
+variant met the budgets together, so none replaced the first cut (a variant that breaks the idle budget
+is not an improvement). Run folder: build/hand/lim2/ (decks written per case by build/hand/lim2/gen.py,
+run by real.sh with tools/handsim; the same circuit as the real-macro deck build/hand/lim2/step.sp,
+which loops the four cases in one run but was not itself run in this attempt).
+
+Real-macro deck: build/netlist/crobis_core.spice (`xcore RFP RFN BAND VDC 0 crobis_core`), bench/link.spice
+(`xlink SRCP RFN crobis_link vs=... f=...`, `Vip SRCP RFP 0`), the limiter on VDC, 20 kohm || 1 pF,
+`.option method=gear reltol=1e-4`, `.tran 25p 3u 0 25p uic`. Cases: from0 (0.632 V peak from t = 0),
+from12 (0.200 V, stepped to 0.632 V at 1.5 us), fromon (0.260 V, stepped at 1.5 us), cold (0.159 V).
+
+### What the real source asks for (no limiter, tt 27 C, band 0, from0)
+
+VDC 0.74 V at 20 ns, 1.01 V at 30 ns, 1.26 V at 44 ns, 1.49 V at 100 ns, 1.61 V at 190 ns, 1.78 V mean
+over 2.5 to 3 us (1.81 V max). It rises at about 25 mV/ns near 1.0 V and 12 mV/ns near 1.25 V. Read as a
+Thevenin source (about 200 uA at 1.0 V while charging 6 pF, 89 uA into 20 kohm at 1.78 V) it is roughly
+2.5 V behind 7 kohm: at 1.1 V the shunt has to take only about 0.13 mA, not the 0.8 mA of the ideal
+bench. The margin from the onset (1.06 V) to 1.25 V is crossed in about 8 ns.
+
+### First cut on the real macro (band 0)
+
+| case | tt 27 C | ss 0 C | ff 70 C |
+|---|---|---|---|
+| from0: VDC max / mean 2.5-3 us | **1.663** / **0.600** | **1.714** / **0.654** | not run |
+| from12: VDC before step / max / mean 2.5-3 us / min after step | 0.935 / **1.694** / **0.612** / **0.589** | 0.843 / **1.734** / **0.656** / **0.643** | - / **1.480** / **0.734** / - |
+| fromon (0.260 V): max / mean / min after step | 1.130 / 1.058 / **0.906** | not run | not run |
+| cold (0.159 V): final (mean 2.5-3 us) | 0.739 | not run | not run |
+
+Every 0 dBm case overshoots far above 1.25 V and then sags below 1.0 V for the rest of the 3 us run
+(the sag is the slow loop's wind-up; it lasts longer than on the ideal bench). At 0.260 V the first cut
+is already limiting before the step (VDC 1.06 to 1.13 V), so on this macro "just below the onset" is a
+source a little under 0.26 V; no such level was searched. Band 1 was not run.
+
+### Fast-path variants tried (netlists build/hand/lim2/*.spice)
+
+1. **Capacitive dividers on the stacks** (a, tt, ideal 30 mV/ns ramp from 0 V). Without them A1 leads
+   at 0.70 x VDC (the copies' gate capacitance to VDC) and B1 lags at 0.10 x VDC (gate capacitance to
+   VSS), against 0.50 and 0.296 at DC. cap_cmim 4u x 4u from A1 to VSS and 6u x 6u from VDC to B1
+   make A1 = 0.50 to 0.53 x VDC and B1 = 0.28 x VDC during the ramp, so the stack currents follow VDC
+   with their DC law at once. This part works and is worth keeping in a next attempt.
+2. **Fast comparator into a second NMOS shunt** (second A copy 0.3u/16u and B copy 0.4u/40u into node
+   XF, XF on the gate of a 3u/0.13u NMOS from VDC). The shunt's gate-drain capacitance lifts XF with
+   VDC: 1 mA drawn during the 30 mV/ns ramp at 0.6 V. Dropped.
+3. **Fast comparator -> inverter -> PMOS into G** (XF on MZ, an NMOS with a PMOS load MZP, gate VSS;
+   its output Z on a PMOS MPF from VDC into the shunt gate G; 2u x 2u cap_cmim XF to VSS). XF still
+   rises with VDC (about 0.45 x VDC from 0 V, about 0.75 x the step from 0.93 V), so the path acts as a
+   capacitive level detector rather than a current comparator. Real macro, tt, band 0:
+   - d1 (copies 0.6u/16u and 0.9u/40u, MZ 0.3u/0.13u, MZP 0.15u/4u, MPF 2u/0.2u): from0 VDC max
+     **1.183 V**, settled 1.015 V, lowest 0.955 V; from12 **1.434 V**, then a sag to **0.771 V**,
+     settled 1.002 V; cold start to 0.739 V, t90 (90 % of its own final) 1.41 us.
+   - e1 (MZ 1u, MZP 0.15u/10u, MPF 4u): from12 **1.360 V**, sag to **0.818 V**; cold start 0.739 V,
+     t90 1.42 us. The path costs the cold start little: VDC at 1.45 us is 0.680 V (e1), 0.682 V (d1)
+     and 0.684 V (first cut). But the idle is **119 nA at 1.0 V tt** (budget 100 nA: the 4 x stack-A
+     copy), 685 nA at 0.95 V ff 70 C; the fast trip falls to about 1.05 V at ff 70 C.
+   Neither variant holds the step from -12 dBm: XF reaches MZ's threshold only about 0.3 V above the
+   settled point, and by then VDC is past 1.25 V.
+
+### Why it is still open, and what a next attempt should try
+
+The current that a comparator of the two stacks can give at a useful overdrive is set by the idle
+budget: stack-A currents grow e-fold per about 70 mV, so from 1.0 V to 1.2 V they grow about 17 times,
+and 30 nA of idle buys about 0.5 uA at 1.2 V. That charges a 2 to 5 fF node fast enough only if the
+node couples to nothing else, and XF's coupling to VDC (the long copies' channel capacitance) is
+several fF. A next attempt could try: the dividers of item 1 with the slow loop itself (then CX and CY,
+which only protect the cold start, may go), MCAF's coupling cancelled by an equal cap from XF to VSS
+sized on the ramp, the stack currents halved to fund a 2 x fast copy, and MZ's load current made a
+copy of I_B so the trip does not need 0.4 V on XF.
+
+### Not tested in this attempt
+
+ss and ff for the fast-path variants, band 1 for everything, the fromon case below the real onset,
+step.sp as a whole deck, the ideal-source lim.sp (unchanged, figures above), loop stability of the
+variants, and the thin-oxide stress of any real-macro run (VDC reached 1.7 V with the first cut).

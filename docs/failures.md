@@ -1,0 +1,63 @@
+# Design failures
+
+Each entry: what failed, its cause, the fix (or "open"). Runs named are hand runs with tools/handsim at tt
+unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml BENCH --corner C`).
+
+## crobis_rect
+- **Plain cross-coupled bridge far below the PCE budget.** Ideal 1.25 V differential source, 2u/4u devices,
+  tt: 57 % (20u/40u: 22 %). Cause: reverse conduction while |V(RFP,RFN)| < VDC, growing with width. Fix: the
+  bootstrapped gates sit below the plain drive in the off phase (NMOS gate trough about -0.26 V); 77 % on
+  the same source (bench/rect.sp, peak a: 74.9 % against 48.9 % for the plain copy).
+- **Clamp reference fed from RF peaks rose with the drive.** VBN reached 0.40 V at -12 dBm with a weak
+  diode load, and PCE fell to 68.9 %. Cause: feed current grows with the swing against a load set for low
+  currents. Fix: weaker feed (RB 0.15/12u), stronger load (LB 0.5/1u): VBN 0.26 V, 74.7 %.
+- **Clamp reference fed from VDC by a diode stack drew 217 nA at idle.** Cause: a VDC-fed bias does not
+  vanish with no RF when VDC is held. Fix: dropped; VBN and VBP are fed from the RF nodes only.
+- **A 5.2 us PCE run was not steady.** A bootstrap node (GP1) still moved 1.44 mV between windows 3 us
+  apart (limit 1 mV), time constant about 0.35 us. Fix: 6 us runs (windows end at 3 and 6 us).
+
+## crobis_bank
+- **Cold start stalled near 0.45 V for about 1 us in band 0 (review R7).** Core alone, -12 dBm available:
+  VDC 0.49 V at 200 ns, 0.45 V until 800 ns, 90 % only after 1.2 us. Cause: the switch-gate rail VSW
+  followed VDC (31 fF pump caps, 0.3u diodes, 55 fF hold cap), so the switch sat near threshold and band 0
+  started on the 434 MHz tuning. Fix: 123 fF pump caps, 1u diodes, 25 fF hold cap: 90 % at about 560 ns.
+- **The rectifier drew 69 nA after RF off in band 0 (review R3 budget 50 nA).** Cause: VSW stayed up after
+  RF stopped (only a three-diode clamp to VSS), so the switch and its pull-downs stayed on and RA conducted
+  RFP's leakage to VSS. Fix: MBL, a long NMOS that bleeds VSW in about 2 us.
+
+## crobis_lim (detail: docs/blocks/crobis_lim.md)
+- **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
+  compares the currents of two stacks (about 40 mV spread).
+- **Divider-tap comparator tripped at 0.67 / 0.54 / 1.06 V (tt/ss/ff).** Cause: N/P slope differences
+  multiplied by the divider ratio. Abandoned.
+- **Shunt on at 0.57 V at ff 70 C.** Cause: stage-2 load too weak against a leaky NMOS. Fix: load from
+  stack B, long MN2.
+- **Limit cycle 0.89 to 1.13 V.** Cause: three slow nA nodes in the loop. Fix: Miller cap CC.
+- **0.86 uA at 0.95 V, ff 70 C.** Cause: MP3 leakage times the replica ratio. Fix: MP3 length 0.2 um.
+- **VDC 1.66 to 1.73 V at 0 dBm on the real macro, then a sag to about 0.6 V (open).** Cause: every node of
+  the loop runs on nA, so the shunt acts about 300 ns late while VDC rises at 12 to 25 mV/ns; after acting
+  the loop holds the shunt on until VDC has fallen far below the onset. Attempts 1 and 2 recorded in
+  docs/blocks/crobis_lim.md (best: 1.18 V from 0 V but 1.43 V from the -12 dBm point, variant d1, not adopted).
+- **Fast paths triggered by the comparator node.** Its coupling to VDC makes it a capacitive level detector;
+  a second shunt on it drew 1 mA at 0.6 V during ramps. Dropped.
+
+## crobis_por (detail: docs/blocks/crobis_por.md)
+- **Release far too late on the 100 ns decay.** Cause: a DC-ratio sense on nA. Fix: release from a held copy
+  of VDC (H) through MR, with no bias current (R10).
+- **PGOOD never released after decays.** Cause: a cap from VDC onto the inverter node pushed it below 0.
+  Fix: cap removed, stronger inverter pull-up.
+- **PGOOD left floating at 0.1 to 0.35 V after a decay, counted as asserted.** Fix: MRP pull-down, lockout MI1L.
+- **Stack nodes held 0.26 V after a collapse and asserted PGOOD at 0.29 V.** Fix: reset devices MRS.
+- **Rise at 0.48 V at ss 0 C on every ramp (first cut).** Cause: the tap reset MRT held the divider tap at
+  VSS while VDC recovered, and the divider's 46 pA lost against 1.4 nA of gate leakage. Fix: MRT removed,
+  divider diodes ten times wider: rise 0.624 V at ss 0 C.
+- **Hysteresis depends on the ramp rate (open, noted).** Static 38 to 54 mV, 83 to 123 mV on the bench's
+  12 mV/us ramp, which is the one the row is judged on.
+
+## Benches and tools
+- **Symbol pins off by half a grid.** The hand-written symbols put pin boxes at y + 0.5, so xschem left the
+  instances on nets net1..net9. Fix: boxes centred on the pin lines.
+- **xschem exited 10** where a schematic's port label (ipin) differed from the symbol's direction (inout).
+  Fix: iopin labels.
+- **The pgood bench took 4 minutes a run with the coil across the pins.** Cause: the undriven LC tank rang
+  at 400 MHz for the whole 322 us. Fix: the link's DC path (83 ohm) without its inductance: 21 s a run.
