@@ -120,9 +120,9 @@ C {lab_pin.sym} 380 660 0 0 {name=l68 lab=BAND}
 C {lab_pin.sym} 420 690 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 420 660 0 1 {name=l70 lab=VSS}
 T {MSN: BAND high grounds the switch gate (434 MHz)} 340 705 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MBL w=0.15u l=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 880 0 0 {name=MBL w=0.15u l=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 850 0 1 {name=lbl0 lab=VSW}
 C {lab_pin.sym} 1180 880 0 0 {name=lbl1 lab=VDC}
 C {lab_pin.sym} 1220 910 0 1 {name=lbl2 lab=VSS}
 C {lab_pin.sym} 1220 880 0 1 {name=lbl3 lab=VSS}
-T {MBL: bleeds VSW to VSS in about 2 us once RF stops (a few Mohm at VDC = 1 V), so the switch opens and the on-state pull-downs draw nothing at idle (R3); about 0.5 uA from the pump while RF is on} 1140 925 0 0 0.15 0.15 {}
+T {MBL: bleeds VSW to VSS within about 1 us once RF stops (about 8 Mohm at VDC = 1 V, far weaker at the 0.45 V of an early cold start, where the rail must not be loaded), so the switch opens and the on-state pull-downs draw nothing at idle (R3); about 0.5 uA from the pump while RF is on} 1140 925 0 0 0.15 0.15 {}

@@ -2,6 +2,8 @@
 
 **Second attempt (real-macro step bench): the schematic is unchanged; vdc_max is still not met.** See
 "Second attempt" at the end.
+**Third attempt (level-gated rate path): the schematic is still unchanged; vdc_max is still not met.** See
+"Third attempt" at the end.
 
 Ports `VDC VSS`. Schematic `xschem/crobis_lim.sch` (symbol `xschem/crobis_lim.sym`), design bench
 `bench/lim.sp`. Status: the DC window, idle budgets, sink budget and small-signal stability are met at
@@ -217,3 +219,83 @@ copy of I_B so the trip does not need 0.4 V on XF.
 ss and ff for the fast-path variants, band 1 for everything, the fromon case below the real onset,
 step.sp as a whole deck, the ideal-source lim.sp (unchanged, figures above), loop stability of the
 variants, and the thin-oxide stress of any real-macro run (VDC reached 1.7 V with the first cut).
+
+## Third attempt: a level-gated rate path (vdc_max still not met; schematic unchanged)
+
+**Result: no variant met vdc_max without breaking the cold start, so `xschem/crobis_lim.sch` and
+`bench/lim.sp` are still the first cut.** The first cut's figures above still hold. Run folder:
+build/hand/lim3/ (mk.py writes the variant netlists, real.sh + gen.py run the real-macro cases,
+dcab.py and lvl.py run the DC checks).
+
+### Stack currents measured (.dc, first cut, unit copies of MA1 and MB1)
+
+| VDC | I_A tt | I_B tt | I_A/I_B tt | I_A/I_B ss 0 C | I_A/I_B ff 70 C |
+|---|---|---|---|---|---|
+| 0.75 V | 2.0 nA | 5.2 nA | 0.40 | 0.23 | 0.64 |
+| 1.00 V | 14.0 nA | 14.5 nA | 0.97 | 1.03 | 1.02 |
+| 1.20 V | 34.6 nA | 26.6 nA | 1.30 | 1.56 | 1.24 |
+
+I_A grows only 2.5 times from 1.0 to 1.2 V (tt). The second attempt's estimate of 17 times assumed e-fold per
+70 mV, but the stacks run in moderate inversion. So no copy of the stacks gives a strong current above the
+onset. The ratio I_A/I_B passes 1 near 0.99 V at all three corners.
+
+### Variant f1 (build/hand/lim3/f1.spice)
+
+This is the first cut plus the second attempt's stack caps (cap_cmim 4u x 4u from A1 to VSS, 6u x 6u from VDC to B1),
+plus a rate path with its own shunt:
+- MPH (PMOS diode 0.15u/0.5u, VDC to H) and CH (12u x 12u, about 0.22 pF, H to VSS): H follows VDC from below.
+  On a fast rise it lags.
+- MPF (6u/0.5u, gate H, about 40 x MPH) sources into GF. The MPF current is about 40 x CH x dH/dt, so the path only
+  conducts while VDC rises faster than a set rate. At rest it draws nothing, so the idle current is unchanged.
+- MLG (PMOS 1.3u/1u, gate A1, in series above MPF) was meant to be the level gate: a copy of the A current set
+  against MPDF (NMOS 0.4u/1u, gate B1, the pull-down of GF). The path would then fire only above about
+  0.9 V. MSF (2u/0.13u, gate GF) is the fast shunt.
+
+Real macro, tt 27 C, band 0 (3 us runs, 25 ps step):
+
+| case | first cut (second attempt) | f1 |
+|---|---|---|
+| from0: VDC max / mean 2.5-3 us / min 1.6-3 us | 1.663 / 0.600 / - | **1.779** / **0.589** / **0.575** |
+| from12: VDC before step / max / mean / min after step | 0.935 / 1.694 / 0.612 / 0.589 | **0.630** / **1.057** / 0.995 / **0.844** |
+| cold (0.159 V): final | 0.739 | **0.554** (stalled) |
+
+On the step from a held level, the rate path clamps: from12 peaks at 1.057 V. The level gate does not work,
+though. In a .dc with H tied to VSS (lvl.py), GF sits within 0.03 V of VDC from 0.55 V upwards at tt: the short
+MLG outweighs the short MPDF at every VDC. With MPDF widened to 2u, GF/VDC stays at 0.16 or less and *falls*
+above 0.95 V. At 8u, GF/VDC stays at 0.01 or less. Swapping the gates (MLG on B1, MPDF on A1) gave no crossing
+either. The 1u and 0.5u copies do not follow the law of the 16u and 40u stack devices, so the path fires during the cold
+start (GF 0.52 V, H lagging VDC by 0.35 V at 800 ns) and holds VDC near 0.55 V. From 0 V the path held VDC
+near 0.88 V for about 300 ns and then let go. The slow loop answered only after about 1 us, so VDC reached
+1.78 V and then sagged.
+
+### First cut: runs added in this attempt (real macro)
+
+| case | VDC max | mean 2.5-3 us | min 1.6-3 us |
+|---|---|---|---|
+| from0, ff 70 C, band 0 | **1.490** | **0.727** | **0.516** |
+| from0, tt, band 1 | **1.604** | **0.595** | **0.576** |
+| from12, tt, band 1 (0.913 V before the step) | **1.641** | **0.607** | **0.585** |
+
+### Why it is still open
+
+- The slow loop needs about 1 us to answer a step on the real macro. A fast path therefore has to hold VDC for
+  about 1 us, not just for the 8 ns of the first rise. A path gated only by rate lets go sooner unless k x CH is
+  several pF.
+- Level gating for the cold start needs copies at the stacks' own lengths. At about 20 x, those are 3u/16u and
+  3u/40u (about 0.4 and 1 pF of gate on A1 and B1, which the stack caps would have to balance), and they give only
+  about 0.1 to 0.2 uA of net drive at 1.1 V. That is too little for GF.
+- So the next step is a decision for the macro's owner, not a sizing change: either more bias budget for a
+  faster slow loop, or a limit on the step at the rectifier.
+
+### Design failures met in this attempt
+
+- Short-L stack copies used as a level gate: their currents do not track the 16u and 40u stack law, so the gate
+  is open at every VDC, or shut, or has the wrong slope. The fix is to copy at the stack length, which was not done
+  (area and drive, above).
+- A rate path whose tracking node H is pulled up only by a diode: H lags by 0.35 V at the slow end of the cold
+  start, so the path loads the start. The fix needs a working level gate.
+
+### Not tested in this attempt
+
+f1 at ss and ff, and band 1 for f1. The idle bench (bench/lim.sp) was not run on f1, because f1 fails the cold
+start. Also not run: step.sp as a whole deck, the "level just below the onset" case, and ss 0 C band 1.
