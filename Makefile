@@ -48,7 +48,7 @@ demo: netlist
 
 # The design benches at one corner (CORNER=tt by default).
 design: netlist
-	for b in lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
+	for b in rect bank lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
 
 sim: netlist
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)

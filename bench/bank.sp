@@ -1,0 +1,122 @@
+Crobis bank design bench: the switched branch's Q against VDC in band 0 (review R7)
+* The core (bank + rectifier, no limiter) is driven at 402 MHz by a floating ideal sine at five peaks, so
+* that VDC (20 kohm || 1 pF) settles from about 0.4 V to 1.2 V. The switch gate comes from the bank's own
+* RF-pumped rail. Over the last 40 cycles of 3 us:
+*   i_b1, i_b2 = the currents of CS1 and CS2 into the switch nodes SWA, SWB: C_S d/dt of each cap's voltage;
+*   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
+*   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
+* C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
+* Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X. Budget: Q >= 100
+* from VDC = 0.5 V at slow_cold.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include build/netlist/crobis_core.spice
+.param band=0 vp=1.05 cs=131.2f
+.param f='band ? 434e6 : 402e6'
+VP SP CM sin(0 {vp/2} {f})
+VN CM RFN sin(0 {vp/2} {f})
+VIP SP RFP 0
+RB0 BAND 0 {band ? 1e12 : 1}
+RB1 BAND VDC {band ? 1 : 1e12}
+xcore RFP RFN BAND VDC 0 crobis_core
+RL VDC 0 20k
+CL VDC 0 1p
+.control
+* peak 0.55 V
+alterparam vp = 0.55
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_a avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_a avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_a = sqrt(sapp^2 - ploss^2)/ploss
+print q_a
+* peak 0.80 V
+alterparam vp = 0.80
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_b avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_b avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_b = sqrt(sapp^2 - ploss^2)/ploss
+print q_b
+* peak 1.05 V
+alterparam vp = 1.05
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_c avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_c avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_c = sqrt(sapp^2 - ploss^2)/ploss
+print q_c
+* peak 1.30 V
+alterparam vp = 1.30
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_d avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_d avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_d = sqrt(sapp^2 - ploss^2)/ploss
+print q_d
+* peak 1.60 V
+alterparam vp = 1.60
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_e avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_e avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_e = sqrt(sapp^2 - ploss^2)/ploss
+print q_e
+.endc
+.end
