@@ -6,8 +6,9 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 *   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
 *   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
 * C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
-* Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X. Budget: Q >= 100
-* from VDC = 0.5 V at slow_cold.
+* Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X; and q_min, the
+* lowest Q among the peaks whose VDC is at least 0.5 V (0 if none is: an empty set never passes).
+* Budget (architecture, crobis_bank): Q >= 100 from VDC = 0.5 V at slow_cold; row bank_q.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -118,5 +119,39 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_e = sqrt(sapp^2 - ploss^2)/ploss
 print q_e
+* the lowest Q from VDC = 0.5 V up
+let q_min = 0
+let nq = 0
+if vdc_v_a >= 0.5
+  if (nq = 0) | (q_a < q_min)
+    let q_min = q_a
+  end
+  let nq = nq + 1
+end
+if vdc_v_b >= 0.5
+  if (nq = 0) | (q_b < q_min)
+    let q_min = q_b
+  end
+  let nq = nq + 1
+end
+if vdc_v_c >= 0.5
+  if (nq = 0) | (q_c < q_min)
+    let q_min = q_c
+  end
+  let nq = nq + 1
+end
+if vdc_v_d >= 0.5
+  if (nq = 0) | (q_d < q_min)
+    let q_min = q_d
+  end
+  let nq = nq + 1
+end
+if vdc_v_e >= 0.5
+  if (nq = 0) | (q_e < q_min)
+    let q_min = q_e
+  end
+  let nq = nq + 1
+end
+print q_min
 .endc
 .end
