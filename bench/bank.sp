@@ -24,6 +24,9 @@ xcore RFP RFN BAND VDC 0 crobis_core
 RL VDC 0 20k
 CL VDC 0 1p
 .control
+* q_min and whether any peak counted: shell variables, since each run makes a new plot
+set qmin = 0
+set nq = 0
 * peak 0.55 V
 alterparam vp = 0.55
 reset
@@ -43,6 +46,12 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_a = sqrt(sapp^2 - ploss^2)/ploss
 print q_a
+if vdc_v_a >= 0.5
+  if ($nq = 0) | (q_a < $qmin)
+    set qmin = "$&q_a"
+  end
+  set nq = 1
+end
 * peak 0.80 V
 alterparam vp = 0.80
 reset
@@ -62,6 +71,12 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_b = sqrt(sapp^2 - ploss^2)/ploss
 print q_b
+if vdc_v_b >= 0.5
+  if ($nq = 0) | (q_b < $qmin)
+    set qmin = "$&q_b"
+  end
+  set nq = 1
+end
 * peak 1.05 V
 alterparam vp = 1.05
 reset
@@ -81,6 +96,12 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_c = sqrt(sapp^2 - ploss^2)/ploss
 print q_c
+if vdc_v_c >= 0.5
+  if ($nq = 0) | (q_c < $qmin)
+    set qmin = "$&q_c"
+  end
+  set nq = 1
+end
 * peak 1.30 V
 alterparam vp = 1.30
 reset
@@ -100,6 +121,12 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_d = sqrt(sapp^2 - ploss^2)/ploss
 print q_d
+if vdc_v_d >= 0.5
+  if ($nq = 0) | (q_d < $qmin)
+    set qmin = "$&q_d"
+  end
+  set nq = 1
+end
 * peak 1.60 V
 alterparam vp = 1.60
 reset
@@ -119,39 +146,13 @@ meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_e = sqrt(sapp^2 - ploss^2)/ploss
 print q_e
-* the lowest Q from VDC = 0.5 V up
-let q_min = 0
-let nq = 0
-if vdc_v_a >= 0.5
-  if (nq = 0) | (q_a < q_min)
-    let q_min = q_a
-  end
-  let nq = nq + 1
-end
-if vdc_v_b >= 0.5
-  if (nq = 0) | (q_b < q_min)
-    let q_min = q_b
-  end
-  let nq = nq + 1
-end
-if vdc_v_c >= 0.5
-  if (nq = 0) | (q_c < q_min)
-    let q_min = q_c
-  end
-  let nq = nq + 1
-end
-if vdc_v_d >= 0.5
-  if (nq = 0) | (q_d < q_min)
-    let q_min = q_d
-  end
-  let nq = nq + 1
-end
 if vdc_v_e >= 0.5
-  if (nq = 0) | (q_e < q_min)
-    let q_min = q_e
+  if ($nq = 0) | (q_e < $qmin)
+    set qmin = "$&q_e"
   end
-  let nq = nq + 1
+  set nq = 1
 end
+let q_min = $qmin
 print q_min
 .endc
 .end
