@@ -4,7 +4,8 @@
 # is searched, each step a fresh run from 0 V, until P_in = -12.00 +- 0.05 dBm. Steady state: between two
 # windows 3 us apart (at least three times the slowest bootstrap time constant, about 0.3 us) VDC moves
 # < 0.1 % and each bootstrap node's mean < 1 mV (review R4; second review, case 4); a run that is not
-# steady fails the bench rather than giving a figure.
+# steady at the target level is run again from 0 V for twice as long (windows then end at 9 and 12 us,
+# at most two doublings, to 24 us), and a run still not steady fails the bench rather than giving a figure.
 # Prints pce_pct, loss_db, pin_dbm, vdc_v, steps, vdc_drift_pct, boot_drift_mv.
 set here [file dirname [info script]]
 source [file join $here lib.tcl]
@@ -17,6 +18,7 @@ set max_steps 8
 set cycles 40          ;# window length in RF periods
 set apart 3.0e-6       ;# distance between the two steady-state windows
 set tstop 6.0e-6
+set tstop_max 24.0e-6  ;# two doublings at most, for a corner whose bootstrap nodes settle slowly
 
 set cfg [::crobis::bench::setup pce]
 set f [dict get $cfg f]
@@ -63,7 +65,15 @@ for {set i 0} {$i < $max_steps} {incr i} {
     set pdb [dict get $r pin_dbm]
     puts [format "step %d: vs = %.5f V, P_in = %.3f dBm, VDC = %.4f V" $step $vs $pdb [dict get $r vdc]]
     set err [expr {$target_dbm - $pdb}]
-    if {abs($err) <= $tol_db} { set done 1; break }
+    if {abs($err) <= $tol_db} {
+        if {[dict get $r dv] < 0.1 && [dict get $r db] < 1.0} { set done 1; break }
+        if {$tstop >= $tstop_max} { set done 2; break }
+        set tstop [expr {2.0 * $tstop}]
+        puts [format "not steady (VDC %.3f %%, bootstrap %.2f mV): the same level again, %.0f us" \
+            [dict get $r dv] [dict get $r db] [expr {$tstop * 1e6}]]
+        set prev {}
+        continue
+    }
     set slope 1.0
     if {$prev ne {}} {
         lassign $prev pvs ppdb
@@ -78,7 +88,7 @@ if {!$done} {
     puts stderr "pce: the search did not reach $target_dbm +- $tol_db dBm in $max_steps runs"
     exit 1
 }
-if {[dict get $r dv] >= 0.1 || [dict get $r db] >= 1.0} {
+if {$done == 2} {
     puts stderr [format "pce: not steady: VDC moved %.3f %% and a bootstrap node %.2f mV between windows %.1f us apart" \
         [dict get $r dv] [dict get $r db] [expr {$apart * 1e6}]]
     exit 1

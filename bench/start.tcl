@@ -3,8 +3,10 @@
 # t90 = the first time VDC reaches 90 % of the final VDC of a warm run (same source, corner and band,
 # started at VDC = 1.0 V and settled), so a start that stalls low never reaches it and fails (R7, R11).
 # Prints t90_ns, final_match_pct (cold run's final VDC against the warm run's, R11), vdc_final_v, and
-# pgood_vdc_v: VDC at PGOOD's first assertion during the cold start, which must not come before the
-# detector's threshold (second review, case 2: a -12 dBm start rises at a few mV/ns).
+# for PGOOD in the cold start (second review, case 2: a -12 dBm start rises at a few mV/ns):
+# pgood_early_ns, the time PGOOD is asserted while VDC is at least 0.2 V but below 0.52 V (the lowest
+# threshold the specification allows), which is 0 also where PGOOD never asserts because VDC stays
+# below the detector's threshold; and pgood_vdc_v, VDC at PGOOD's first assertion, where it asserts.
 set here [file dirname [info script]]
 source [file join $here lib.tcl]
 source [file join $here .. meas meas.tcl]
@@ -46,5 +48,13 @@ if {$t90 eq ""} {
 ::crobis::bench::say vdc_final_v $vwarm
 # PGOOD is asserted while V(PGOOD) > 0.5 V(VDC), judged where VDC >= 0.2 V.
 set pgvdc ""
-foreach x $vc y [vec $cold v(pgood)] { if {$x >= 0.2 && $y > 0.5 * $x} { set pgvdc $x; break } }
+set early 0.0
+set tp [lindex $tc 0]
+foreach t $tc x $vc y [vec $cold v(pgood)] {
+    set on [expr {$x >= 0.2 && $y > 0.5 * $x}]
+    if {$on && $pgvdc eq ""} { set pgvdc $x }
+    if {$on && $x < 0.52} { set early [expr {$early + $t - $tp}] }
+    set tp $t
+}
+::crobis::bench::say pgood_early_ns [expr {$early * 1e9}]
 if {$pgvdc eq ""} { puts "pgood: not asserted in the cold start" } else { ::crobis::bench::say pgood_vdc_v $pgvdc }

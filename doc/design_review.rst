@@ -17,8 +17,9 @@ open. The case is real: on the macro the limiter lets VDC reach about 1.7 V (sig
 --------------------------------------------------------
 Only the 10 ns and 100 us ramps were run; a -12 dBm start rises at a few mV/ns, where a lagging sense node
 asserts early. **Bench:** bench/pgood.sp adds rising ramps of 100 ns, 300 ns, 1 us and 10 us to early_v;
-bench/start.tcl reports the VDC at PGOOD's first assertion in the cold start (own row ``pgood_start``,
-at least 0.52 V). **Status:** fixed for the detector (early_v equals the slow ramp's rise in every run).
+bench/start.tcl reports the time PGOOD is asserted below VDC = 0.52 V in the cold start (own row
+``pgood_start``, at most 0 ns; it is 0 also where VDC stays below the threshold and PGOOD rightly never
+asserts), and the VDC at its first assertion. **Status:** fixed for the detector (early_v equals the slow ramp's rise in every run).
 
 3. PGOOD reasserts early after a short dropout
 ----------------------------------------------
@@ -30,5 +31,7 @@ rises, all inside early_v. **Status:** fixed (the detector's reset devices MRS a
 -------------------------------------------------------------
 A 20-cycle window cannot see a bootstrap node that settles with a 1 us time constant. **Bench:**
 bench/pce.tcl compares two windows 3 us apart (at least three times the slowest bootstrap time constant,
-about 0.3 us); VDC must move < 0.1 % and each bootstrap node < 1 mV, or the bench fails. **Status:**
-fixed; the first 5.2 us runs failed it (1.44 mV) and the runs became 6 us (docs/failures.md).
+about 0.3 us); VDC must move < 0.1 % and each bootstrap node < 1 mV. A run not steady at the target
+level is run again for twice as long (at most to 24 us), and one still not steady fails the bench.
+**Status:** fixed; the first 5.2 us runs failed it (1.44 mV) and the runs became 6 us; at fast_hot the
+6 us runs failed it too (a bootstrap node 5.6 mV, docs/failures.md), hence the longer rerun.

@@ -61,3 +61,12 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   Fix: iopin labels.
 - **The pgood bench took 4 minutes a run with the coil across the pins.** Cause: the undriven LC tank rang
   at 400 MHz for the whole 322 us. Fix: the link's DC path (83 ohm) without its inductance: 21 s a run.
+- **The pce search failed at fast_hot: not steady.** signoff run of signoff/crobis.toml, fast_hot, both bands:
+  at the target level VDC moved 0.37 % and 0.43 %, a bootstrap node (GP1) 5.6 mV and 6.2 mV between the
+  windows ending at 3 and 6 us. Cause: at fast_hot GP1 and the bank rail VSW still settle after 3 us (GP1
+  0.648, 0.653, 0.654 V at 3, 4, 6 us). Fix: a run not steady at the target level is run again from 0 V
+  for twice as long, at most twice (to 24 us); the same limits then apply between windows 3 us apart.
+- **The start bench gave no PGOOD figure where PGOOD rightly never asserted.** signoff run, slow_cold: the
+  cold start ended below the detector's threshold, so "VDC at the first assertion" did not exist and the
+  row could not be judged. Fix: the row pgood_start takes pgood_early_ns, the time PGOOD is asserted while
+  VDC is below 0.52 V, which is defined in every run.
