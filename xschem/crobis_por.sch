@@ -143,14 +143,14 @@ C {devices/lab_pin.sym} 2720 1200 0 0 {name=l108 sig_type=std_logic lab=VDC}
 C {sg13g2_pr/cap_cmim.sym} 3600 1200 0 0 {name=CH model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3600 1170 0 0 {name=l109 sig_type=std_logic lab=h}
 C {devices/lab_pin.sym} 3600 1230 0 0 {name=l110 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=MR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4520 1230 0 0 {name=l111 sig_type=std_logic lab=gr}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=MR l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4520 1230 0 0 {name=l111 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 4480 1200 0 1 {name=l112 sig_type=std_logic lab=VDC}
 C {devices/lab_pin.sym} 4520 1170 0 0 {name=l113 sig_type=std_logic lab=h}
 C {devices/lab_pin.sym} 4520 1200 0 0 {name=l114 sig_type=std_logic lab=h}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MGR l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MGR l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 0 {name=l115 sig_type=std_logic lab=gr}
-C {devices/lab_pin.sym} -20 1500 0 1 {name=l116 sig_type=std_logic lab=VDC}
+C {devices/lab_pin.sym} -20 1500 0 1 {name=l116 sig_type=std_logic lab=d4}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1500 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -178,6 +178,47 @@ C {devices/lab_pin.sym} 4520 1470 0 0 {name=l135 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 4480 1500 0 1 {name=l136 sig_type=std_logic lab=gr}
 C {devices/lab_pin.sym} 4520 1530 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4520 1500 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CN1 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1770 0 0 {name=l139 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 0 1830 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {CN1: 4 fF (cmim 1.6 x 1.6) on stack node n1: a
+defined capacitance; without it the node sits between
+two saturated 10 um channels on a fast VDC edge and
+the model's channel charge drives it to 4.4 V} 90 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 900 1800 0 0 {name=CN2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 1770 0 0 {name=l141 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 900 1830 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {CN2: 4 fF on stack node n2, as CN1} 990 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CN3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1800 1770 0 0 {name=l143 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1800 1830 0 0 {name=l144 sig_type=std_logic lab=VSS}
+T {CN3: 4 fF on stack node n3, as CN1} 1890 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1800 0 0 {name=CN4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 1770 0 0 {name=l145 sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 2700 1830 0 0 {name=l146 sig_type=std_logic lab=VSS}
+T {CN4: 4 fF on stack node n4, as CN1} 2790 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 1800 0 0 {name=CN5 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 1770 0 0 {name=l147 sig_type=std_logic lab=n5}
+C {devices/lab_pin.sym} 3600 1830 0 0 {name=l148 sig_type=std_logic lab=VSS}
+T {CN5: 4 fF on stack node n5, as CN1} 3690 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 4500 1800 0 0 {name=CN6 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4500 1770 0 0 {name=l149 sig_type=std_logic lab=n6}
+C {devices/lab_pin.sym} 4500 1830 0 0 {name=l150 sig_type=std_logic lab=VSS}
+T {CN6: 4 fF on stack node n6, as CN1} 4590 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CNH model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2070 0 0 {name=l151 sig_type=std_logic lab=nh}
+C {devices/lab_pin.sym} 0 2130 0 0 {name=l152 sig_type=std_logic lab=VSS}
+T {CNH: 4 fF on nh, as CN1 (nh went to 1.86 V
+before MSW turns on)} 90 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2100 0 0 {name=MRC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 2130 0 0 {name=l153 sig_type=std_logic lab=gr}
+C {devices/lab_pin.sym} 880 2100 0 1 {name=l154 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 920 2070 0 0 {name=l155 sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 920 2100 0 0 {name=l156 sig_type=std_logic lab=x}
+T {MRC: cascode MR -> gr, gate on d6 (VDC/7), own well:
+x stays >= 0.16 V, so MR's Vds stays within 1.5 V
+when gr dips below VSS on a fast VDC fall; passes
+gr up to H (4/0.13: Ron << MR)} 990 2040 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDC}
 C {devices/opin.sym} -400 60 0 0 {name=p2 lab=PGOOD}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VSS}
@@ -236,8 +277,12 @@ T {MPH: H follows VDC with tau ~0.3 us (with CH): slow
 ramps do not trigger the release} 2790 1140 0 0 0.25 0.25 {}
 T {CH: 0.18 pF hold for H} 3690 1140 0 0 0.25 0.25 {}
 T {MR: brown-out: on when VDC falls > |Vtp| below H,
-drives gr; no current when VDC is steady} 4590 1140 0 0 0.25 0.25 {}
-T {MGR: weak pull-down keeps gr low when MR is off} 90 1440 0 0 0.25 0.25 {}
+drives gr through MRC; 4/0.5 so it beats MGR early
+at every corner; no current when VDC is steady} 4590 1140 0 0 0.25 0.25 {}
+T {MGR: keeps gr low when MR is off; gate on d4 (3/7 VDC)
+so it is subthreshold-weak at the release point, and
+only 1 um long: on a 10 ns VDC fall its channel puts
+little charge on gr (0.15/10 on VDC pulled gr to -0.21 V)} 90 1440 0 0 0.25 0.25 {}
 T {MRN: release: pulls the sense node low at once on a
 brown-out} 990 1440 0 0 0.25 0.25 {}
 T {MRP: release: pulls PGOOD low on a brown-out, also
