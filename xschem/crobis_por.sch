@@ -216,7 +216,7 @@ C {devices/lab_pin.sym} 880 2100 0 1 {name=l154 sig_type=std_logic lab=d6}
 C {devices/lab_pin.sym} 920 2070 0 0 {name=l155 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 920 2100 0 0 {name=l156 sig_type=std_logic lab=x}
 T {MRC: cascode MR -> gr, gate on d6 (VDC/7), own well:
-x stays >= 0.16 V, so MR's Vds stays within 1.5 V
+x stays above VSS (0.16 V min, tt), so MR's Vds stays within 1.5 V
 when gr dips below VSS on a fast VDC fall; passes
 gr up to H (4/0.13: Ron << MR)} 990 2040 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDC}

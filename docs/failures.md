@@ -48,6 +48,23 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   Fix: cap removed, stronger inverter pull-up.
 - **PGOOD left floating at 0.1 to 0.35 V after a decay, counted as asserted.** Fix: MRP pull-down, lockout MI1L.
 - **Stack nodes held 0.26 V after a collapse and asserted PGOOD at 0.29 V.** Fix: reset devices MRS.
+- **Stack nodes driven to 4 to 7 V on fast VDC edges; the macro's oxide figure came from them.** Detector
+  alone, VDC 0 -> 1.5 V in 10 ns from discharged nodes (tools/porstress, tt): MN6 |Vgs| 6.14 V, MN7 |Vds|
+  6.78 V, n6 6.8 V at 5 ns (30 ns: 4.95 V and 5.51 V); clamp bench tt band 0: xpor.xmn6 oxide 4.33 V, xmn7
+  Vds 4.88 V. Cause: each inner node of MN1..MN8 (0.15/10) had only its junction (about 0.05 fF); on a fast
+  tap edge it sits between two saturated 10 um channels, whose quasi-static charge model feeds the node
+  from the gate with almost no capacitance of its own, and it runs away until the channels conduct.
+  Fix: a 4 fF cap_cmim (1.6 x 1.6 um) from each of n1..n6 and nh to VSS (CN1..CN6, CNH): no node above
+  VDC at tt, slow_cold and fast_hot, 10 and 30 ns edges, and every device within 1.5 V (tools/porstress).
+- **gr pulled to -0.21 V on a 10 ns VDC fall: MR |Vds| 1.70 V, MRS1 |Vgd| 1.57 V.** Cause: MGR (0.15/10,
+  gate on VDC) couples its channel charge into gr faster than its own on-resistance can return it
+  (the dip scales with L^2). Tried and dropped: MGR's gate on H (no release in the 100 ns decay, early_v
+  0.30 V, tt); MGR 0.15/1..5 on VDC (release lag +0.06..+0.22 V at tt, no release at fast_hot); a 14 to
+  100 fF cap on gr (the dip barely moves, since it is the coupled current times MGR's resistance, and the
+  release is lost: lag +0.27 V); a cascode on MR with its gate on VSS (its middle node drifts to 0 V and is
+  pulled below it: MR |Vds| 1.53 V). Fix: MGR 0.15/1 with its gate on d4 (3/7 VDC), subthreshold-weak at
+  the release point and short, so gr dips only 13 mV; MRC (4/0.13, gate on d6) between MR and gr keeps
+  MR's drain above VSS; MR 4/0.5 so the release comes earlier at every corner.
 - **Rise at 0.48 V at ss 0 C on every ramp (first cut).** Cause: the tap reset MRT held the divider tap at
   VSS while VDC recovered, and the divider's 46 pA lost against 1.4 nA of gate leakage. Fix: MRT removed,
   divider diodes ten times wider: rise 0.624 V at ss 0 C.

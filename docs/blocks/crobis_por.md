@@ -1,7 +1,8 @@
-# crobis_por: power-on detector (second cut)
+# crobis_por: power-on detector (third cut)
 
-Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (36 kit devices, the reason for each size
-beside it), symbol `xschem/crobis_por.sym`, bench `bench/pgood.sp`. No bias current: the detector
+Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (44 kit devices, the reason for each size
+beside it), symbol `xschem/crobis_por.sym`, bench `bench/pgood.sp`, node-stress design bench
+`tools/porstress`. No bias current: the detector
 runs from VDC and draws only its own sense current and leakage.
 
 ## Topology
@@ -11,7 +12,8 @@ runs from VDC and draws only its own sense current and leakage.
   follow fast edges without any bias current (R10). Nothing resets the tap.
 - **Current-starved sense.** A PMOS stack (MP1..MP4, 4 x 0.3/7.3, gates on VSS) pulls the sense node
   `s` up. An NMOS stack (MN1..MN8, 8 x 0.15/10, gates on tap) pulls it down. The node trips where
-  the two currents are equal.
+  the two currents are equal. Each inner node of the NMOS stack (n1..n6, nh) has a 4 fF cap_cmim to
+  VSS (CN1..CN6, CNH, 1.6 x 1.6 um), so none is left with only its junction on fast edges (third cut).
 - **Hysteresis.** MSW (gate `sb`) shorts MN8 while PGOOD is low. Once PGOOD is good the NMOS stack
   is 8/7 longer, so the fall trip is lower.
 - **Inverters.** INV1 (MI1P 1/0.13; MI1N 0.15/3 in series with the lockout MI1L, whose gate is on
@@ -19,13 +21,105 @@ runs from VDC and draws only its own sense current and leakage.
   ramps.
 - **Brown-out release (R10), no bias current.**
   - H is a copy of VDC held by CH (0.18 pF) through MPH (0.15/10, tau about 0.3 us).
-  - MR (PMOS, source H, gate VDC) drives `gr` once VDC falls about |Vtp| below H.
+  - MR (PMOS 4/0.5, source H, gate VDC) drives `gr` once VDC falls about |Vtp| below H, through the
+    cascode MRC (PMOS 4/0.13, gate on d6 = VDC/7), which keeps MR's drain `x` above VSS (0.16 V at
+    the lowest, tt 10 ns fall).
   - `gr` then pulls `s` low (MRN) and PGOOD low (MRP), and drains the PMOS stack's nodes
     (MRS1..MRS3).
-  - MGR keeps `gr` low while VDC is steady or slow. Slow ramps never trigger MR.
+  - MGR (0.15/1, gate on d4 = 3/7 VDC) keeps `gr` low while VDC is steady or slow. Slow ramps never
+    trigger MR.
 
 The trip follows V_trip = (Vtp - k Vtn)/(1 - k a), with a = 6/7 and k = sqrt(bn/bp). A common
 threshold shift moves it by d (1 - k)/(1 - k a), so the stacks are sized for k near 1 (R9).
+
+## What the third cut changed, and why: node stress on fast edges
+
+**The fault.** On fast VDC edges the inner nodes of the NMOS stack ran far outside the rails, and the
+macro's oxide figure was taken from them (clamp bench, tt, band 0, second cut: xpor.xmn6 oxide 4.33 V,
+xpor.xmn7 Vds 4.88 V). `tools/porstress` (a design bench: the detector alone, VDC 0 -> 1.5 V in 10 or
+30 ns from discharged nodes, held, then 1.5 V -> 0 in the same time, PGOOD on 50 fF) gives, for the
+second cut at tt:
+
+| edge | rise: worst device | rise: highest node | fall: worst device |
+|---|---|---|---|
+| 10 ns | MN7 \|Vds\| 6.78 V, MN6 \|Vgs\| 6.14 V | n6 6.84 V | MR \|Vds\| 1.70 V, MRS1 \|Vgd\| 1.57 V |
+| 30 ns | MN7 \|Vds\| 5.51 V, MN6 \|Vgs\| 4.94 V | n6 5.55 V | MR \|Vds\| 1.59 V, MRP \|Vgd\| 1.50 V |
+
+**Cause, stack.** Each inner node of MN1..MN8 had only its drain/source junction, about 0.05 fF. As the
+tap rises in a few ns, a node can sit between two saturated 10 um channels: the quasi-static charge
+model then feeds it from the gate while it has almost no capacitance of its own, and neither
+channel's current depends on it, so it runs away (4.4 V on n1 at 6 ns, then 6.8 V on n6, then n5, n2,
+n4, n3 in turn) until the channels conduct. A 10 um channel's transit time is a few ns, so on these
+edges the model is outside its quasi-static range; the node is still the design's fault, since a
+real node with no capacitance between two saturated devices has no defined voltage either. nh went
+to 1.86 V the same way before MSW turned on.
+
+**Fix, stack.** A 4 fF cap_cmim (1.6 x 1.6 um, near the kit's 1.14 um minimum) from each of n1..n6 and
+nh to VSS (CN1..CN6, CNH). A hand run with 1 fF on n6 alone (build/hand/porstep.sp, tt, 30 ns) left n5 at 3.57 V. Fewer,
+longer devices cannot replace the stack: the kit's pcell limit for sg13_lv_nmos is L <= 10 um
+(`nmos_maxL` in the kit's sg13g2_tech.json), so W/L 1/467 at W = 0.15 um needs seven 10 um devices.
+The caps add 28 fF to a stack that moves at nA, which the slow-ramp trips do not show (tt nominal:
+rise 0.6258 -> 0.6271 V, fall 0.5323 -> 0.5311 V, hand copy of bench/pgood.sp).
+
+**Cause, release path.** On the 10 ns fall, `gr` was pulled to -0.21 V while H held 1.50 V: MGR
+(0.15/10, gate on VDC) put its channel charge onto `gr` faster than its own on-resistance could
+return it. That dip goes as L^2 of MGR, and is not set by the capacitance of `gr`.
+
+**Fix, release path**, after these trials (tt, hand copies of bench/pgood.sp unless named):
+
+| trial | result | kept |
+|---|---|---|
+| MGR's gate on H | no release in the 100 ns decay; early_v 0.30 V | no |
+| MGR 0.15/1, 0.15/2.5, 0.15/5 on VDC, MR up to 8/0.5 | gr dip -6 to -26 mV, but release lag +0.06 to +0.22 V; no release at fast_hot (0.15/1) | no |
+| 14 to 100 fF cap on gr | dip barely changes (-21 mV with 14 fF and MGR 0.15/2.5); release lag +0.27 V, early_v 0.30 V | no |
+| PMOS cascode on MR, gate on VSS | its middle node drifts to 0 V at rest and is pulled below: MR \|Vds\| 1.53..1.55 V | no |
+| MGR 0.15/1 with its gate on d3 (4/7 VDC) | stress clean at tt; release lag -0.05 V tt, +0.17 V fast_hot | no |
+| MGR 0.15/1 with its gate on d4 (3/7 VDC), MR 4/0.5, cascode MRC 4/0.13 with its gate on d6 | stress clean; release lag -0.15 / -0.12 / -0.10 V (tt / ss / ff) | **yes** |
+
+- MGR (0.15/1, gate on d4): at the release point (VDC near 0.6 V, d4 near 0.26 V) it is subthreshold
+  and weak, but its channel is 10 times shorter, so `gr` dips only 13 mV (tt, 10 ns fall).
+- MRC (PMOS 4/0.13, gate on d6 = VDC/7, its own well): MR's drain `x` stays above VSS, so MR
+  never holds H's full 1.5 V against a `gr` below VSS. Without MRC, with the other two changes, MR's
+  \|Vds\| was 1.512 V.
+- MR 4/0.5 (was 2/0.5): the release comes earlier at every corner.
+
+Device count: 36 -> 44 (seven caps, MRC).
+
+## What ran (third cut)
+
+Sign-off benches on the netlisted schematic (`make netlist`), 30 mismatch samples x 2 bands at each
+corner (`signoff sim signoff/crobis.toml pgood --corner C`); [min .. max] over the 60 values:
+
+| figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| rise_v (V) | 0.613 .. 0.635 | 0.613 .. 0.634 | 0.600 .. 0.677 | 0.52 .. 0.72 |
+| fall_v (V) | 0.517 .. 0.539 | 0.489 .. 0.514 | 0.514 .. 0.576 | - |
+| hyst_v (mV) | 90 .. 99 | 117 .. 127 | 82 .. 101 | >= 50 (budget 80 .. 150) |
+| early_v (V) | 0.613 .. 0.635 | 0.613 .. 0.634 | 0.600 .. 0.677 | >= 0.52 |
+| release_lag_v (mV) | -168 .. -136 | -138 .. -110 | -148 .. -54 | <= 50 |
+
+Idle bench, tt (`signoff sim signoff/crobis.toml idle --corner tt`): i_por_na 219.6 nA (budget 250 nA),
+i_lim_por_na 281.8 nA (row 400 nA), both bands.
+
+Node stress, `tools/porstress CORNER EDGE` on the netlist (the detector alone; with VDC at 1.5 V a
+device across the rails reads 1.5000 V):
+
+| corner, edge | rise: largest \|Vgs\|, \|Vgd\|, \|Vds\| | fall: largest | internal nodes, lowest .. highest |
+|---|---|---|---|
+| tt, 10 ns | 1.5000, 1.5000, 1.5000 V | 1.5000, 1.5002 (MRP), 1.5000 V | -0.73 V (n5, fall) .. 1.4999 V (h) |
+| tt, 30 ns | 1.5000, 1.5000, 1.5000 V | 1.5000, 1.5001 (MRP), 1.5000 V | -0.61 V (n4, fall) .. 1.4999 V |
+| slow_cold, 10 ns | 1.5000, 1.5000, 1.5000 V | 1.5000, 1.5002 (MRP), 1.5000 V | -0.74 V (n5, fall) .. 1.4999 V |
+| slow_cold, 30 ns | 1.5000, 1.5000, 1.5000 V | 1.5000, 1.5001 (MRP), 1.5000 V | -0.63 V (n4, fall) .. 1.4999 V |
+| fast_hot, 10 ns | 1.5000, 1.4994, 1.5000 V | 1.5000, 1.4994, 1.4998 V | -0.72 V (n5, fall) .. 1.4994 V |
+| fast_hot, 30 ns | 1.5000, 1.4994, 1.5000 V | 1.5000, 1.4994, 1.4998 V | -0.61 V (n4, fall) .. 1.4994 V |
+
+MRP's 1.5002 V is PGOOD (lagging VDC on the fall) against `gr` 13 mV below VSS; it is 0.2 mV over,
+about the solver's tolerance (reltol 1e-4 of 1.5 V). Below VSS: on the rises the PMOS stack's nodes p1..p3
+(down to -0.44 V, slow_cold 10 ns), on the falls the NMOS stack's nodes (down to one junction drop,
+-0.74 V, as before the caps): their gates are low at the same time, so no device is stressed, but
+those junctions forward-bias for a few ns.
+
+CLAMPRESULTS
 
 ## What the second cut changed, and why
 
@@ -62,7 +156,7 @@ With the tap holding, the sense was retuned:
 
 Device count went from 39 to 36 (MRT and two NMOS stack devices removed).
 
-## What ran
+## What ran (second cut)
 
 The runs are copies of `bench/pgood.sp` on the netlisted schematic (`build/netlist/crobis_por.spice`),
 in `build/hand/por2/mc/`:
@@ -89,7 +183,7 @@ Against the budgets, over all 90 samples and the three nominals:
 - **current:** 215 to 226 nA at 1.0 V tt, against 250 nA. ff 70 C draws about 2 uA (the divider
   alone is 0.5 uA there); no budget applies at ff.
 
-Static trips of the netlisted block come from a DC sweep up then down, 2 mV steps
+Static trips of the second cut's netlisted block come from a DC sweep up then down, 2 mV steps
 (`build/hand/por2/dcs/`):
 
 | corner | static rise (V) | static fall (V) | static hysteresis (mV) |
