@@ -46,17 +46,17 @@ second cut at tt:
 | 30 ns | MN7 \|Vds\| 5.51 V, MN6 \|Vgs\| 4.94 V | n6 5.55 V | MR \|Vds\| 1.59 V, MRP \|Vgd\| 1.50 V |
 
 **Cause, stack.** Each inner node of MN1..MN8 had only its drain/source junction, about 0.05 fF. As the
-tap rises in a few ns, a node can sit between two saturated 10 um channels: the quasi-static charge
-model then feeds it from the gate while it has almost no capacitance of its own, and neither
-channel's current depends on it, so it runs away (4.4 V on n1 at 6 ns, then 6.8 V on n6, then n5, n2,
-n4, n3 in turn) until the channels conduct. A 10 um channel's transit time is a few ns, so on these
-edges the model is outside its quasi-static range; the node is still the design's fault, since a
+tap rises in a few ns, a node can sit between two saturated 10 um channels: the kit's quasi-static
+(PSP) charge model then feeds it from the gate while it has almost no capacitance of its own, and
+neither channel's current depends on it, so it runs away until the channels conduct (10 ns step, tt:
+n6 6.8 V at 5 ns, n1 4.4 V at 6 ns, then n5, n2, n4 and n3 in turn). A 10 um channel's transit time,
+about L^2/(mu V), is of the order of ns, so on these edges the model is outside its quasi-static range; the node is still the design's fault, since a
 real node with no capacitance between two saturated devices has no defined voltage either. nh went
 to 1.86 V the same way before MSW turned on.
 
 **Fix, stack.** A 4 fF cap_cmim (1.6 x 1.6 um, near the kit's 1.14 um minimum) from each of n1..n6 and
-nh to VSS (CN1..CN6, CNH). A hand run with 1 fF on n6 alone (build/hand/porstep.sp, tt, 30 ns) left n5 at 3.57 V. Fewer,
-longer devices cannot replace the stack: the kit's pcell limit for sg13_lv_nmos is L <= 10 um
+nh to VSS (CN1..CN6, CNH). A hand run with 1 fF on n6 alone (build/hand/porstep.sp, tt, 30 ns) left
+n5 at 3.57 V. Fewer, longer devices cannot replace the stack: the kit's pcell limit for sg13_lv_nmos is L <= 10 um
 (`nmos_maxL` in the kit's sg13g2_tech.json), so W/L 1/467 at W = 0.15 um needs seven 10 um devices.
 The caps add 28 fF to a stack that moves at nA, which the slow-ramp trips do not show (tt nominal:
 rise 0.6258 -> 0.6271 V, fall 0.5323 -> 0.5311 V, hand copy of bench/pgood.sp).
@@ -70,10 +70,10 @@ return it. That dip goes as L^2 of MGR, and is not set by the capacitance of `gr
 | trial | result | kept |
 |---|---|---|
 | MGR's gate on H | no release in the 100 ns decay; early_v 0.30 V | no |
-| MGR 0.15/1, 0.15/2.5, 0.15/5 on VDC, MR up to 8/0.5 | gr dip -6 to -26 mV, but release lag +0.06 to +0.22 V; no release at fast_hot (0.15/1) | no |
-| 14 to 100 fF cap on gr | dip barely changes (-21 mV with 14 fF and MGR 0.15/2.5); release lag +0.27 V, early_v 0.30 V | no |
+| MGR 0.15/0.5 to 0.15/5 on VDC, MR 2/0.5 to 8/0.5 | gr dip -6 to -26 mV, but release lag +0.06 to +0.23 V; no release at fast_hot (0.15/1, MR 2/0.5) | no |
+| 14 to 100 fF cap on gr | dip barely changes (-21 mV with 14 fF and MGR 0.15/2.5); release lag +0.26 to +0.28 V and early_v 0.30 V (40 and 100 fF) | no |
 | PMOS cascode on MR, gate on VSS | its middle node drifts to 0 V at rest and is pulled below: MR \|Vds\| 1.53..1.55 V | no |
-| MGR 0.15/1 with its gate on d3 (4/7 VDC) | stress clean at tt; release lag -0.05 V tt, +0.17 V fast_hot | no |
+| MGR 0.15/0.5 or 0.15/1 with its gate on d3 (4/7 VDC), MR 4/0.5, MRC | stress clean at tt; release lag -0.05 to -0.07 V tt, +0.11 to +0.17 V fast_hot | no |
 | MGR 0.15/1 with its gate on d4 (3/7 VDC), MR 4/0.5, cascode MRC 4/0.13 with its gate on d6 | stress clean; release lag -0.15 / -0.12 / -0.10 V (tt / ss / ff) | **yes** |
 
 - MGR (0.15/1, gate on d4): at the release point (VDC near 0.6 V, d4 near 0.26 V) it is subthreshold
@@ -114,12 +114,27 @@ device across the rails reads 1.5000 V):
 | fast_hot, 30 ns | 1.5000, 1.4994, 1.5000 V | 1.5000, 1.4994, 1.4998 V | -0.61 V (n4, fall) .. 1.4994 V |
 
 MRP's 1.5002 V is PGOOD (lagging VDC on the fall) against `gr` 13 mV below VSS; it is 0.2 mV over,
-about the solver's tolerance (reltol 1e-4 of 1.5 V). Below VSS: on the rises the PMOS stack's nodes p1..p3
-(down to -0.44 V, slow_cold 10 ns), on the falls the NMOS stack's nodes (down to one junction drop,
+about the solver's tolerance (reltol 1e-4 of 1.5 V). Below VSS: on the rises the PMOS stack's nodes
+p1..p3 (down to -0.44 V, slow_cold 10 ns), on the falls the NMOS stack's nodes (down to one junction drop,
 -0.74 V, as before the caps): their gates are low at the same time, so no device is stressed, but
 those junctions forward-bias for a few ns.
 
-CLAMPRESULTS
+Clamp bench, 0 dBm stepped on (`signoff sim signoff/crobis.toml clamp --corner C`, runs from0, from12,
+fromonset, both bands). The bench prints the macro's worst device; the detector's own worst device
+comes from the same raw files (largest |Vgs|, |Vgd|, |Vds|, |Vgb| over the detector's sg13_lv devices):
+
+| corner | VDC max (V) | detector's worst device (V) | macro's worst oxide (V), where | pgood_vdc_v (V) |
+|---|---|---|---|---|
+| tt | 1.114 .. 1.651 | 1.651 (MP1 \|Vgs\| = VDC) | 3.31, crobis_bank KC1/KC2 | 1.476 .. 1.522 |
+| slow_cold | 1.651 .. 1.707 | 1.707 (MP1 \|Vgs\| = VDC) | 3.34, crobis_bank KC1/KC2 | 1.455 .. 1.484 |
+| fast_hot | 1.084 .. 1.465 | 1.465 (MP1 \|Vgs\| = VDC) | 3.04, crobis_bank KC1/KC2 | 1.276 .. 1.317 |
+
+No detector device sees more than VDC max in these runs: the worst is VDC itself across MP1's gate
+(VSS) and source (VDC). Before the third cut the clamp bench's worst device of the
+whole macro was in the detector (tt band 0: xpor.xmn6 oxide 4.33 V, xpor.xmn7 Vds 4.88 V); it is now in
+crobis_bank. A hand copy of the from0 run (tt, band 0) with the second cut's detector gives VDC max
+1.612 V and PGOOD's first assertion at VDC 1.522 V, the same as with the third cut (1.522 V), so the
+stack caps did not move pgood_vdc_v.
 
 ## What the second cut changed, and why
 
@@ -194,15 +209,23 @@ Static trips of the second cut's netlisted block come from a DC sweep up then do
 
 ## Limits and untested
 
-- **The hysteresis depends on the ramp rate.** On the 12 mV/us ramp it is 83..123 mV. At DC it is
-  only 38..54 mV, because `s` lags at nA currents: about +20 mV on the rise and -30..-65 mV on the
+- **In the clamp bench VDC itself exceeds 1.5 V** (up to 1.65 V at tt and 1.71 V at slow_cold: the
+  limiter's open vdc_max failure). The detector's devices that span the rails (MP1, MOP, MON, MRP) then see VDC; none of its
+  nodes goes above VDC, so its worst device equals VDC max, and 1.5 V is met only once VDC is held.
+- **In the 0 dBm step PGOOD first asserts only at VDC 1.28 to 1.52 V** (clamp bench, three corners;
+  row pgood_rf >= 0.52 V is met): on VDC's 12 to 25 mV/ns climb the nA sense node lags by tens of ns.
+  The second cut gave the same 1.522 V at tt band 0.
+- **The stack node caps (4 fF each) were checked on 10 and 30 ns edges only**; faster edges were not
+  run.
+- **The hysteresis depends on the ramp rate.** On the 12 mV/us ramp it is 82..127 mV (third cut,
+  signoff pgood, three corners). At DC it was only 38..54 mV (second cut), because `s` lags at nA currents: about +20 mV on the rise and -30..-65 mV on the
   fall. A VDC slower than the bench gets less hysteresis than the table shows. A larger static part
   (2 of 9) pushes the ss bench figure to the 150 mV edge.
 - Not tested:
   - the 300-sample run;
   - sf/fs corners. The trip amplifies a Vthn-Vthp difference by about 1/(1 - a) = 7;
   - -40/125 C;
-  - band 1 (it does not enter this bench);
+  - band 1 (it does not enter the pgood bench: the two bands give the same figures);
   - a VDC decay slower than 100 ns that starts below 0.9 V.
 - Removing MRS1..MRS3 was tried, to save devices. It lowered the ff slow-ramp rise to 0.573 V, so
   the state of the PMOS stack's nodes after a brown-out matters at ff; they stay.
