@@ -55,14 +55,16 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   tap edge it sits between two saturated 10 um channels, whose quasi-static charge model feeds the node
   from the gate with almost no capacitance of its own, and it runs away until the channels conduct.
   Fix: a 4 fF cap_cmim (1.6 x 1.6 um) from each of n1..n6 and nh to VSS (CN1..CN6, CNH): no node above
-  VDC at tt, slow_cold and fast_hot, 10 and 30 ns edges, and every device within 1.5 V (tools/porstress).
+  VDC at tt, slow_cold and fast_hot, 10 and 30 ns edges; every device within 1.5 V but MRP, 1.5002 V on the
+  10 ns fall (tools/porstress).
 - **gr pulled to -0.21 V on a 10 ns VDC fall: MR |Vds| 1.70 V, MRS1 |Vgd| 1.57 V.** Cause: MGR (0.15/10,
   gate on VDC) couples its channel charge into gr faster than its own on-resistance can return it
   (the dip scales with L^2). Tried and dropped: MGR's gate on H (no release in the 100 ns decay, early_v
-  0.30 V, tt); MGR 0.15/1..5 on VDC (release lag +0.06..+0.22 V at tt, no release at fast_hot); a 14 to
+  0.30 V, tt); MGR 0.15/0.5..0.15/5 on VDC with MR up to 8/0.5 (release lag +0.06..+0.23 V at tt, no release
+  at fast_hot); a 14 to
   100 fF cap on gr (the dip barely moves, since it is the coupled current times MGR's resistance, and the
-  release is lost: lag +0.27 V); a cascode on MR with its gate on VSS (its middle node drifts to 0 V and is
-  pulled below it: MR |Vds| 1.53 V). Fix: MGR 0.15/1 with its gate on d4 (3/7 VDC), subthreshold-weak at
+  release is lost: lag +0.26..+0.28 V); a cascode on MR with its gate on VSS (its middle node drifts to 0 V and is
+  pulled below it: MR |Vds| 1.53..1.55 V). Fix: MGR 0.15/1 with its gate on d4 (3/7 VDC), subthreshold-weak at
   the release point and short, so gr dips only 13 mV; MRC (4/0.13, gate on d6) between MR and gr keeps
   MR's drain above VSS; MR 4/0.5 so the release comes earlier at every corner.
 - **Rise at 0.48 V at ss 0 C on every ramp (first cut).** Cause: the tap reset MRT held the divider tap at
