@@ -8,6 +8,9 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 * C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
 * Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X; and q_min, the
 * lowest Q among the peaks whose VDC is at least 0.5 V (0 if none is: an empty set never passes).
+* An open switch also shows a high Q (C_S in series with the switch's junctions is nearly lossless), so
+* the branch must also be in: on_X = Irms(i_b1) / (Vrms(RFP,RFN) w C_S/2), in %, is 100 for a switch that
+* shorts SWA to SWB at VSS; on_min is its lowest over the same peaks (row bank_on).
 * Budget (architecture, crobis_bank): Q >= 100 from VDC = 0.5 V at slow_cold; row bank_q.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -24,8 +27,10 @@ xcore RFP RFN BAND VDC 0 crobis_core
 RL VDC 0 20k
 CL VDC 0 1p
 .control
+let cs_f = 131.2e-15
 * q_min and whether any peak counted: shell variables, since each run makes a new plot
 set qmin = 0
+set onmin = 0
 set nq = 0
 * peak 0.55 V
 alterparam vp = 0.55
@@ -45,10 +50,14 @@ meas tran vms avg vb2 from=$&t0 to=$&t1
 meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_a = sqrt(sapp^2 - ploss^2)/ploss
-print q_a
+let on_a = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_a on_a
 if vdc_v_a >= 0.5
   if ($nq = 0) | (q_a < $qmin)
     set qmin = "$&q_a"
+  end
+  if ($nq = 0) | (on_a < $onmin)
+    set onmin = "$&on_a"
   end
   set nq = 1
 end
@@ -70,10 +79,14 @@ meas tran vms avg vb2 from=$&t0 to=$&t1
 meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_b = sqrt(sapp^2 - ploss^2)/ploss
-print q_b
+let on_b = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_b on_b
 if vdc_v_b >= 0.5
   if ($nq = 0) | (q_b < $qmin)
     set qmin = "$&q_b"
+  end
+  if ($nq = 0) | (on_b < $onmin)
+    set onmin = "$&on_b"
   end
   set nq = 1
 end
@@ -95,10 +108,14 @@ meas tran vms avg vb2 from=$&t0 to=$&t1
 meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_c = sqrt(sapp^2 - ploss^2)/ploss
-print q_c
+let on_c = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_c on_c
 if vdc_v_c >= 0.5
   if ($nq = 0) | (q_c < $qmin)
     set qmin = "$&q_c"
+  end
+  if ($nq = 0) | (on_c < $onmin)
+    set onmin = "$&on_c"
   end
   set nq = 1
 end
@@ -120,10 +137,14 @@ meas tran vms avg vb2 from=$&t0 to=$&t1
 meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_d = sqrt(sapp^2 - ploss^2)/ploss
-print q_d
+let on_d = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_d on_d
 if vdc_v_d >= 0.5
   if ($nq = 0) | (q_d < $qmin)
     set qmin = "$&q_d"
+  end
+  if ($nq = 0) | (on_d < $onmin)
+    set onmin = "$&on_d"
   end
   set nq = 1
 end
@@ -145,14 +166,19 @@ meas tran vms avg vb2 from=$&t0 to=$&t1
 meas tran ims avg ib2s from=$&t0 to=$&t1
 let sapp = sqrt(vms*ims)
 let q_e = sqrt(sapp^2 - ploss^2)/ploss
-print q_e
+let on_e = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_e on_e
 if vdc_v_e >= 0.5
   if ($nq = 0) | (q_e < $qmin)
     set qmin = "$&q_e"
   end
+  if ($nq = 0) | (on_e < $onmin)
+    set onmin = "$&on_e"
+  end
   set nq = 1
 end
 let q_min = $qmin
-print q_min
+let on_min = $onmin
+print q_min on_min
 .endc
 .end

@@ -24,6 +24,28 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **The rectifier drew 69 nA after RF off in band 0 (review R3 budget 50 nA).** Cause: VSW stayed up after
   RF stopped (only a three-diode clamp to VSS), so the switch and its pull-downs stayed on and RA conducted
   RFP's leakage to VSS. Fix: MBL, a long NMOS that bleeds VSW in about 2 us.
+- **Switch-gate rail only 1.1 to 1.3 x VDC: branch Q far below the budget (row bank_q, open).** Bank bench
+  (signoff sim, band 0): q_min 15 at tt (VDC 0.55 V, VSW 0.61 V), 1.02 at slow_cold (VDC 0.52 V, VSW
+  0.49 V); Q reaches 100 only from VDC 1.06 V at tt. Cause: the pump CC1/KC1/DV1 loses two NMOS diode
+  drops with body effect, and the ZS clamp draws 0.3 uA at 1 V tt. At the top drive (1.60 V peak) the rail
+  goes to 1.70 V, and the pump's X nodes see the RF swing (clamp bench: KC1/KC2 3.3 V).
+- **Bank rail, attempt 1 for bank_q (not adopted; work kept out of the product).** A cross-coupled doubler
+  (CP1/CP2 4u x 4u, 0.3u N/P pairs) pumping from a node IN that VDC feeds through a PMOS MU, regulated by a
+  ratio comparator on VSW (four PMOS 0.15/1u diodes against six NMOS 0.15/3u; trip 1.41/1.42/1.39 V at
+  ss 0 C/tt/ff 70 C by .dc), switch 12u/6 fingers (R_on 55.5 ohm tt at 1.2 V gate), RA/RBB gated by BAND.
+  Figures (signoff sim): bank q_min 109.5 tt, 113.8 fast_hot, but 1.3 slow_cold; idle i_rest_na 21.3/21.5
+  nA tt; start tt band 0 t90 1116 ns (row 1000 ns; 605 ns with the adopted bank), band 1 219 ns; start
+  slow_cold band 1: the warm run collapsed to 0.008 V. Causes: below about 0.6 V on VSW the comparator
+  carries pA, its output floats up, MU stays off and the pump pulls IN below VSS (no start at slow_cold,
+  slow band-0 start at tt); in band 1 the rail sits above BAND = VDC, so the selector's PMOS MSP turns on
+  and closes the switch (read from the circuit, not shown by a run). A diode-stack onset for the
+  regulation spread about 0.45 V over corners and was dropped. A next attempt needs the comparator's
+  output held (or MU on) while the comparator is starved, and a selector powered from VSW (a cross-coupled
+  level shifter fed by BAND and its inverse) that holds the switch gate at VSS in band 1.
+- **The bank bench's Q passed with the switch open.** In attempt 1 at slow_cold the rail did not start at
+  0.8 V peak (VSW 0.28 V), yet Q was 113: an open switch leaves a nearly lossless capacitive branch. Fix:
+  the bench also prints on_X, the branch current against that of a closed switch (C_S/2 across the pins),
+  and its lowest value on_min over the counted peaks; own row bank_on.
 
 ## crobis_lim (detail: docs/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
