@@ -24,7 +24,7 @@ BAND static, tied to VSS (402 MHz) or VDC (434 MHz); VDC the rectified rail, 0.5
 
 The table below was written by `tools/results_table` from the folder of one whole run,
 `signoff run signoff/crobis.toml` (all three corners, both bands, 30 mismatch samples on the PGOOD rows),
-of 2026-12-23: schematic leaves with estimated wire loads, no extracted layout yet. "tt band 0/1" give the
+of 2026-12-23, and CI's run on a clean clone of commit 62cf68a gave the same table: schematic leaves with estimated wire loads, no extracted layout yet. "tt band 0/1" give the
 typical corner's value (the range over the 30 samples where the row takes them); "worst" is the value that
 signoff judged, and where. Rows marked missed are in signoff/pending with their reasons; so the verdict is
 SIGNOFF OPEN at best, never PASS, until every row is met and every part is built.
@@ -82,4 +82,9 @@ listed in signoff/pending, which CI prints.
 | doc/ | design_review.rst (second review of the plan) |
 | tools/ | handsim (one deck by hand with the kit's models), porstress (detector node stress on fast edges), results_table (the table above, from a run's folder) |
 
-CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. CI_TIME
+CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of commit 62cf68a with an empty HOME,
+`.ci/run` took 1960 s (32.7 min) on this machine's 8 cores and ended SIGNOFF OPEN, with 14 of 22 rows met
+and every failure on the pending list. Nearly all of it is the signoff run (1957 s): the pce search
+(fast_hot needs a doubled run for steadiness: about 20 min a band), the 180 pgood runs (30 samples x 3
+corners x 2 bands, about 20 s each), then clamp, start, idle and the bank bench; netlisting and the
+tcltest cases take seconds. That is over CI's aim of 30 min (pending row ci_time).
