@@ -107,6 +107,9 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   windows ending at 3 and 6 us. Cause: at fast_hot GP1 and the bank rail VSW still settle after 3 us (GP1
   0.648, 0.653, 0.654 V at 3, 4, 6 us). Fix: a run not steady at the target level is run again from 0 V
   for twice as long, at most twice (to 24 us); the same limits then apply between windows 3 us apart.
+- **The bank bench's q_min was not measured.** signoff sim, bank, slow_cold: "vector vdc_v_a is not
+  available". Cause: each tran run makes a new plot, and the measures of earlier runs stay in theirs.
+  Fix: the running minimum is kept in shell variables (set qmin = "$&q_a") after each run.
 - **The start bench gave no PGOOD figure where PGOOD rightly never asserted.** signoff run, slow_cold: the
   cold start ended below the detector's threshold, so "VDC at the first assertion" did not exist and the
   row could not be judged. Fix: the row pgood_start takes pgood_early_ns, the time PGOOD is asserted while
