@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= pce
 CORNER  ?= tt
 
-.PHONY: all netlist demo test tcltest signoff sim design clean
+.PHONY: all netlist demo test tcltest signoff sim design crossings mismatch-vcr clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -52,6 +52,26 @@ design: netlist
 
 sim: netlist
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
+
+# Outside CI: each block's shortest bench at the corner crossings, and the bridge's mismatch at tt.
+CROSSINGS := ss_hot ff_cold ss_passive_bcs ff_passive_wcs sf fs
+stamp = echo "$(1), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem bench spice || echo ', with uncommitted changes')"
+
+crossings: netlist
+	@mkdir -p results
+	{ $(call stamp,make crossings); \
+	  for c in $(CROSSINGS); do \
+	    signoff sim bench/crossings.toml vcr --corner $$c --at band=0,1 --out $(BUILD)/crossings/$$c/vcr && \
+	    signoff sim bench/crossings.toml bank lim_dc pgood --corner $$c --out $(BUILD)/crossings/$$c/blocks || exit 1; \
+	  done; \
+	  signoff sim bench/crossings.toml start --corner fast_hot --at band=0,1 --at pav_dbm=-20 --out $(BUILD)/crossings/low_drive; \
+	} 2>&1 | tee results/crossings.txt
+
+mismatch-vcr: netlist
+	@mkdir -p results
+	{ $(call stamp,make mismatch-vcr); \
+	  signoff sim bench/mismatch.toml vcr --corner tt --out $(BUILD)/mismatch; \
+	} 2>&1 | tee results/mismatch_vcr.txt
 
 clean:
 	rm -rf $(BUILD)
