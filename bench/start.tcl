@@ -15,7 +15,9 @@ namespace import ::crobis::meas::*
 set cfg [::crobis::bench::setup start]
 set f [dict get $cfg f]
 set band [dict get $cfg band]
-set vs [expr {sqrt(400.0 * 1e-3 * pow(10.0, -12.0 / 10.0))}]
+# available power: -12 dBm, or the crossings' low drive (--at pav_dbm=-20)
+set pav_dbm [expr {[info exists ::env(SIGNOFF_PAV_DBM)] ? $::env(SIGNOFF_PAV_DBM) : -12.0}]
+set vs [expr {sqrt(400.0 * 1e-3 * pow(10.0, $pav_dbm / 10.0))}]
 set tstop 3.0e-6
 set tmax [expr {1.0 / ($f * 100.0)}]
 

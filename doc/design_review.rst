@@ -34,4 +34,4 @@ bench/pce.tcl compares two windows 3 us apart (at least three times the slowest 
 about 0.3 us); VDC must move < 0.1 % and each bootstrap node < 1 mV. A run not steady at the target
 level is run again for twice as long (at most to 24 us), and one still not steady fails the bench.
 **Status:** fixed; the first 5.2 us runs failed it (1.44 mV) and the runs became 6 us; at fast_hot the
-6 us runs failed it too (a bootstrap node 5.6 mV, docs/failures.md), hence the longer rerun.
+6 us runs failed it too (a bootstrap node 5.6 mV, doc/failures.md), hence the longer rerun.

@@ -1,13 +1,3 @@
-# crobis::meas - reads ngspice raw files and measures delivered power, PCE and VCR.
-#
-# The benches source this file (or `package require crobis::meas` with meas/ on auto_path) and
-# call the commands below; docs/meas.md is the short reference. The definitions follow
-# /work/shared/architecture.md "Definitions": power is the mean of V * I over whole RF cycles,
-# trapezoids over ngspice's non-uniform steps, window edges interpolated (review R11).
-#
-# Lists are plain Tcl lists of doubles; time lists must be non-decreasing (ngspice may repeat a
-# time point at a breakpoint: a zero-width step adds nothing to an integral).
-
 package require Tcl 8.6
 
 namespace eval ::crobis::meas {

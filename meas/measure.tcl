@@ -1,5 +1,3 @@
-# measure.tcl - command-line front end of crobis::meas (meas/meas.tcl); docs/meas.md has the API.
-#
 #   tclsh meas/measure.tcl power RAW --vp v(a) ?--vn v(b)? --i i(v1) --f 402e6 --cycles 20 ?--tend T?
 #       prints  p_w = NUMBER    mean of (vp - vn) * i over the last N whole cycles of f (W);
 #                               i flows in at vp; no --vn: the port's other side is ground

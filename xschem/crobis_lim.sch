@@ -6,7 +6,7 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDC}
 C {iopin.sym} -400 -360 0 0 {name=p2 lab=VSS}
-T {crobis_lim: NMOS shunt limiter. Onset from the ratio of two diode stacks on VDC (A: two PMOS, B: three NMOS; threshold terms cancel, corner shift about 40 mV), comparator X, stage 2 Y (Miller CC), output MP3 into the shunt replica MR, shunt MS, feed-forward CFF. See docs/blocks/crobis_lim.md.} -400 -520 0 0 0.4 0.4 {}
+T {crobis_lim: NMOS shunt limiter. Onset from the ratio of two diode stacks on VDC (A: two PMOS, B: three NMOS; threshold terms cancel, corner shift about 40 mV), comparator X, stage 2 Y (Miller CC), output MP3 into the shunt replica MR, shunt MS, feed-forward CFF. See doc/blocks/crobis_lim.md.} -400 -520 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MA1 w=0.15u l=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=A1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=A1}

@@ -47,7 +47,7 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   the bench also prints on_X, the branch current against that of a closed switch (C_S/2 across the pins),
   and its lowest value on_min over the counted peaks; own row bank_on.
 
-## crobis_lim (detail: docs/blocks/crobis_lim.md)
+## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
   compares the currents of two stacks (about 40 mV spread).
 - **Divider-tap comparator tripped at 0.67 / 0.54 / 1.06 V (tt/ss/ff).** Cause: N/P slope differences
@@ -59,11 +59,11 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **VDC 1.66 to 1.73 V at 0 dBm on the real macro, then a sag to about 0.6 V (open).** Cause: every node of
   the loop runs on nA, so the shunt acts about 300 ns late while VDC rises at 12 to 25 mV/ns; after acting
   the loop holds the shunt on until VDC has fallen far below the onset. Attempts 1 and 2 recorded in
-  docs/blocks/crobis_lim.md (best: 1.18 V from 0 V but 1.43 V from the -12 dBm point, variant d1, not adopted).
+  doc/blocks/crobis_lim.md (best: 1.18 V from 0 V but 1.43 V from the -12 dBm point, variant d1, not adopted).
 - **Fast paths triggered by the comparator node.** Its coupling to VDC makes it a capacitive level detector;
   a second shunt on it drew 1 mA at 0.6 V during ramps. Dropped.
 
-## crobis_por (detail: docs/blocks/crobis_por.md)
+## crobis_por (detail: doc/blocks/crobis_por.md)
 - **Release far too late on the 100 ns decay.** Cause: a DC-ratio sense on nA. Fix: release from a held copy
   of VDC (H) through MR, with no bias current (R10).
 - **PGOOD never released after decays.** Cause: a cap from VDC onto the inverter node pushed it below 0.
