@@ -27,7 +27,8 @@ RB1 BAND VDC {band ? 1 : 1e12}
 xdut RFP RFN BAND VDC PGOOD 0 crobis
 VF VDC 0 1.0
 CPG PGOOD 0 50f
-.tran 0.1n 20u
+* the time step follows the truncation error: 5 ns at most once RF is off (same figures as 0.1 ns, tt)
+.tran 5n 20u
 .meas tran i_lim_na avg par('-1e9*i(vlim)') from=15u to=20u
 .meas tran i_por_na avg par('-1e9*i(vpor)') from=15u to=20u
 .meas tran i_lim_por_na param='i_lim_na+i_por_na'
