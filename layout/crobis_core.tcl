@@ -56,6 +56,14 @@ proc via {n x y} {
     }
 }
 
+# a single cut with both metals long enough in y for the endcap rule
+proc cut {n x y} {
+    set metals [list m1 m2 m3 m4 m5]
+    sq via$n $x $y 0.26
+    r [lindex $metals [expr {$n - 1}]] [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+    r [lindex $metals $n] [expr {$x - 0.13}] [expr {$y - 0.3}] [expr {$x + 0.13}] [expr {$y + 0.3}]
+}
+
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
 }
@@ -168,15 +176,18 @@ proc nstrips {name} {
 }
 
 # a strip taken to metal3 at its end away from the gate, then to its track
-proc tie_strip {name i net dir} {
-    global ty
+proc stripvia {name i} {
     lassign [strip $name $i] x1 y1 x2 y2
     set xc [expr {($x1 + $x2) / 2.0}]
     if {$y2 - $y1 < 0.5} { r m1 $x1 [expr {$y2 - 0.5}] $x2 $y2; set y1 [expr {$y2 - 0.5}] }
     set yv [expr {$y1 + 0.15}]
-    sq via1 $xc $yv 0.26
-    sq via2 $xc $yv 0.26
-    r m2 [expr {$xc - 0.13}] [expr {$yv - 0.13}] [expr {$xc + 0.13}] [expr {$yv + 0.5}]
+    cut 1 $xc $yv
+    return [list $xc $yv]
+}
+
+proc tie_strip {name i net dir} {
+    lassign [stripvia $name $i] xc yv
+    cut 2 $xc $yv
     column $net $xc $yv $dir
 }
 
@@ -185,8 +196,11 @@ proc column {net x y dir {w 0.26}} {
     global ty tw
     set h [expr {$w / 2.0}]
     set t $ty($net)
+    # the RFN side's tracks carry the other pin
+    if {$x > 0 && $net in {A B}} { set t $ty([expr {$net eq "A" ? "B" : "A"}]) }
     set e [expr {$dir eq "down" ? $t - 0.2 : $t + 0.2}]
-    keep m3 $net [expr {$x - $h}] [expr {$y - 0.13}] [expr {$x + $h}] $e
+    set b [expr {$dir eq "down" ? $y + 0.3 : $y - 0.3}]
+    keep m3 $net [expr {$x - $h}] $b [expr {$x + $h}] $e
     sq via3 $x $t 0.26
 }
 
@@ -199,10 +213,9 @@ proc tie_gate {name net gx dir} {
     set xs [expr {$gx < $x1 ? $x1 + 0.13 : ($gx > $x2 ? $x2 - 0.13 : $gx)}]
     set yv [expr {$y2 + 0.35}]
     r m1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] [expr {$yv + 0.13}]
-    sq via1 $xs $yv 0.26
-    r m2 [expr {min($xs, $gx) - 0.13}] [expr {$yv - 0.13}] [expr {max($xs, $gx) + 0.13}] [expr {$yv + 0.13}]
-    r m2 [expr {$gx - 0.13}] [expr {$yv - 0.3}] [expr {$gx + 0.13}] [expr {$yv + 0.13}]
-    sq via2 $gx $yv 0.26
+    cut 1 $xs $yv
+    r m2 [expr {min($xs, $gx) - 0.13}] [expr {$yv - 0.3}] [expr {max($xs, $gx) + 0.13}] [expr {$yv + 0.3}]
+    cut 2 $gx $yv
     column $net $gx $yv $dir
 }
 
@@ -342,18 +355,17 @@ set ya [expr {$yd - 0.9}]
 set yb [expr {$yd + 0.7}]
 foreach i {0 2 4} {
     lassign [strip MSW $i] x1
-    sq via1 [expr {$x1 + 0.13}] $ya 0.26
+    cut 1 [expr {$x1 + 0.13}] $ya
 }
 foreach i {1 3} {
     lassign [strip MSW $i] x1
-    sq via1 [expr {$x1 + 0.13}] $yb 0.26
-    sq via2 [expr {$x1 + 0.13}] $yb 0.26
-    r m2 [expr {$x1}] [expr {$yb - 0.13}] [expr {$x1 + 0.26}] [expr {$yb + 0.35}]
+    cut 1 [expr {$x1 + 0.13}] $yb
+    cut 2 [expr {$x1 + 0.13}] $yb
 }
 lassign [strip MSW 0] x0
 lassign [strip MSW 4] - - x4
 r m2 -3.13 [expr {$ya - 0.13}] $x4 [expr {$ya + 0.13}]
-sq via2 -3.0 $ya 0.26
+cut 2 -3.0 $ya
 column SW -3.0 $ya down
 r m3 [lindex [strip MSW 1] 0] [expr {$yb - 0.13}] 3.13 [expr {$yb + 0.13}]
 set ty(SW2) $ty(SW)
@@ -385,7 +397,7 @@ sq via3 0.2 $ty(A) 0.26
 sq via3 0.2 $ty(B) 0.26
 r m4 -1.6 [expr {$ty(B) - 0.5}] -0.9 [expr {$ty(B) + 0.5}]
 r m4 0.9 [expr {$ty(A) - 0.5}] 1.6 [expr {$ty(A) + 0.5}]
-keep m5 B -1.5 [expr {$ty(A) - 0.4}] -0.7 [expr {$ty(B) + 0.4}]
+keep m5 B -1.5 [expr {$ty(B) - 0.4}] -0.7 [expr {$ty(A) + 0.4}]
 keep m5 B -1.5 [expr {$ty(A) - 0.4}] 1.5 [expr {$ty(A) + 0.4}]
 sq via4 -1.1 $ty(B) 0.26
 sq via4 1.1 $ty(A) 0.26
@@ -404,10 +416,10 @@ foreach x {-31.0 0.0 31.0} {
 
 # VDC down both outer edges to its track
 foreach s {-1 1} {
-    r m6 [expr {$s * 60.0}] 70.0 [expr {$s * 64.2}] 77.0
-    keep m6 VDC [expr {$s * 62.2}] 31.7 [expr {$s * 64.2}] 77.0 1.64
-    via 5 [expr {$s * 63.2}] $ty(VDC)
-    via 4 [expr {$s * 63.2}] $ty(VDC)
+    r m6 [expr {$s * 60.0}] 70.0 [expr {$s * 64.5}] 77.0
+    keep m6 VDC [expr {$s * 62.5}] 31.7 [expr {$s * 64.5}] 77.0 1.64
+    via 5 [expr {$s * 63.5}] $ty(VDC)
+    via 4 [expr {$s * 63.5}] $ty(VDC)
 }
 
 # substrate ring, tied to the VSS track at both sides and to the output cap's bottom plate
@@ -416,6 +428,7 @@ ptap -65.5 90.6 65.5 91.6
 ptap -65.5 0.0 -64.5 91.6
 ptap 64.5 0.0 65.5 91.6
 ptap -0.5 57.0 0.5 90.6
+ptap -64.5 40.0 64.5 40.8
 foreach s {-1 1} {
     r m4 [expr {$s * 64.0}] [expr {$ty(VSS) - 0.4}] [expr {$s * 65.2}] [expr {$ty(VSS) + 0.4}]
     stack [expr {$s * 65.0}] $ty(VSS) 1 4
