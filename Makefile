@@ -2,6 +2,7 @@
 #   make            netlist the leaves and run the typical-corner demo (PCE and VCR at both bands)
 #   make test       what CI runs: build from source, tcltest cases, signoff run on each configuration
 #   make sim BENCH=pce CORNER=tt    one bench at one corner through signoff
+#   make layout     crobis_core drawn by Magic in batch (build/layout/crobis_core.gds) and its picture
 SHELL   := /bin/bash
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
@@ -16,7 +17,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= pce
 CORNER  ?= tt
 
-.PHONY: all netlist demo test tcltest signoff sim design clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYDIR  := $(BUILD)/layout
+PYTHON_EXE ?= python3
+
+.PHONY: all netlist demo test tcltest signoff sim design layout layout-png clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -29,6 +34,19 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
 $(NETDIR)/crobis_core.spice: $(NETDIR)/crobis_rect.spice $(NETDIR)/crobis_bank.spice
+
+layout: $(LAYDIR)/crobis_core.gds
+
+# Magic writes every generated device cell into its working folder, so it runs inside build/layout.
+$(LAYDIR)/crobis_core.gds: layout/crobis_core.tcl layout/crobis_rail.tcl
+	@rm -rf $(LAYDIR) && mkdir -p $(LAYDIR)
+	cd $(LAYDIR) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/crobis_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep -q "Error" $(LAYDIR)/magic.log && { grep "Error" $(LAYDIR)/magic.log; rm -f $@; exit 1; } || true
+	@test -s $@ || { echo "no $@"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png $(LAYDIR)/crobis_core.gds doc/crobis_core.png 900
 
 tcltest:
 	tclsh tests/all.tcl

@@ -25,6 +25,7 @@ proc sq {layer x y a} {
 # every metal3 column, metal5 and metal6 tab is recorded with its net; a
 # crossing of two nets on one layer stops the build before DRC or LVS would
 set shapes {}
+set lands {}
 proc keep {layer net x1 y1 x2 y2 {gap 0.22}} {
     global shapes
     if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
@@ -70,8 +71,9 @@ proc stack {x y from to} {
 
 # channel tracks on metal4, from the devices' side down
 
+# the gate tracks sit beside B, which drives them through their caps, and away from SW
 set tracks {
-    VDC 0.8  VSS 0.8  A 1.0  B 1.0  GN 0.4  GP 0.4  SW 0.4
+    VDC 0.8  VSS 0.8  A 1.0  SW 0.4  B 1.0  GP 0.4  GN 0.4
     SWG 0.4  VBN 0.4  VBP 0.4  PK 0.4  VL 0.4
 }
 set y 33.1
@@ -86,6 +88,33 @@ proc track {net x1 x2} {
     global ty tw
     set h [expr {$tw($net) / 2.0}]
     r m4 $x1 [expr {$ty($net) - $h}] $x2 [expr {$ty($net) + $h}]
+}
+
+# each track runs only between its outermost landings, to keep the gate nodes light;
+# the half's landings are kept in its own frame and mirrored for the RFN side
+set halfnets {A B GN GP SW}
+proc land {net x} {
+    global lands halfnets
+    if {[string match *2 $net] && [string range $net 0 end-1] in $halfnets} {
+        set net [string range $net 0 end-1]
+    }
+    if {$net in $halfnets && [info exists ::mirror]} {
+        set net "$net [expr {$x < 0 ? {L} : {R}}]"
+    }
+    dict lappend lands $net $x
+}
+
+proc tracks_from_lands {} {
+    global lands halfnets
+    foreach {net xs} $lands {
+        lassign $net name side
+        if {![info exists ::ty($name)]} continue
+        if {$side eq ""} {
+            if {$name in $halfnets} continue
+        }
+        set xs [lsort -real $xs]
+        track $name [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+    }
 }
 
 # kit devices: the generator's cell is read back to find its contacts
@@ -197,7 +226,12 @@ proc column {net x y dir {w 0.26}} {
     set h [expr {$w / 2.0}]
     set t $ty($net)
     # the RFN side's tracks carry the other pin
-    if {$x > 0 && $net in {A B}} { set t $ty([expr {$net eq "A" ? "B" : "A"}]) }
+    set key $net
+    if {$x > 0 && $net in {A B}} {
+        set key [expr {$net eq "A" ? "B" : "A"}]
+        set t $ty($key)
+    }
+    land $key $x
     set e [expr {$dir eq "down" ? $t - 0.2 : $t + 0.2}]
     set b [expr {$dir eq "down" ? $y + 0.3 : $y - 0.3}]
     keep m3 $net [expr {$x - $h}] $b [expr {$x + $h}] $e
@@ -258,7 +292,9 @@ proc cap_down {name side x y bot bx top tx} {
     set edge [expr {$y - $side / 2.0 - 0.6}]
     keep m5 $bot [expr {$bx - 0.5}] [expr {$edge + 0.3}] [expr {$bx + 0.5}] [expr {$ty($bot) - 0.5}]
     via 4 $bx $ty($bot)
+    land $bot $bx
     if {$top ne ""} {
+        land $top $tx
         keep m6 $top [expr {$tx - 1.0}] [expr {$edge + 1.5}] [expr {$tx + 1.0}] [expr {$ty($top) - 1.0}] 1.64
         keep m5 $top [expr {$tx - 0.5}] [expr {$ty($top) - 0.5}] [expr {$tx + 0.5}] [expr {$ty($top) + 0.5}]
         via 5 $tx $ty($top)
@@ -322,10 +358,17 @@ cap_down CS 9.3 -43.2 $yc SW -45.8 A -42.3
 cap_down CP 12 -30.1 $yc GP -34.3 B -28.8
 cap_down CN 12 -15.9 $yc GN -20.3 B -14.3
 
-# half tracks end short of the axis
-foreach net {A B GN GP SW} { track $net -63.0 -1.5 }
+# half tracks: the RFP pair reaches the axis for the crossing
+land A -1.5
+land B -1.5
 
 # the mirror's shapes join the record under the nets they carry there
+set half $lands
+set lands {}
+set mirror 1
+foreach {net xs} $half {
+    foreach x $xs { land $net $x; land $net [expr {-$x}] }
+}
 foreach s $shapes {
     lassign $s l n x1 y1 x2 y2
     set twin {A B B A GN GN2 GP GP2 SW SW2}
@@ -342,7 +385,6 @@ identify left
 getcell crobis_half h child 0 0 parent 0 0
 identify right
 
-foreach net {VDC VSS SWG VBN VBP PK VL} { track $net -64.0 64.0 }
 
 # bias replicas and the band switch on the axis
 device LB sg13_lv_nmos 9.0 $yd w 0.5 l 1 nf 1
@@ -420,6 +462,7 @@ foreach s {-1 1} {
     keep m6 VDC [expr {$s * 62.5}] 31.7 [expr {$s * 64.5}] 77.0 1.64
     via 5 [expr {$s * 63.5}] $ty(VDC)
     via 4 [expr {$s * 63.5}] $ty(VDC)
+    land VDC [expr {$s * 63.5}]
 }
 
 # substrate ring, tied to the VSS track at both sides and to the output cap's bottom plate
@@ -430,8 +473,8 @@ ptap 64.5 0.0 65.5 91.6
 ptap -0.5 57.0 0.5 90.6
 ptap -64.5 40.0 64.5 40.8
 foreach s {-1 1} {
-    r m4 [expr {$s * 64.0}] [expr {$ty(VSS) - 0.4}] [expr {$s * 65.2}] [expr {$ty(VSS) + 0.4}]
     stack [expr {$s * 65.0}] $ty(VSS) 1 4
+    land VSS [expr {$s * 64.7}]
     foreach x {15.5 46.5} {
         r m5 [expr {$s * $x - 1.0}] 88.0 [expr {$s * $x + 1.0}] 91.4
         stack [expr {$s * $x}] 91.1 1 5
@@ -453,6 +496,7 @@ via 5 15.5 93.0
 pin VSS 5 12.0 92.0 19.0 94.0
 
 rail_and_selector
+tracks_from_lands
 
 select top cell
 save crobis_core
