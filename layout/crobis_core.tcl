@@ -336,27 +336,28 @@ column VDC -60.5 35.0 down
 # long devices below the channel
 set yl1 19.4
 set yl2 16.9
-device RN sg13_lv_nmos -45.5 $yl1 w 0.15 l 30 nf 1
-device RP sg13_lv_pmos -20.5 $yl1 w 0.15 l 15 nf 1
+device RP sg13_lv_pmos -52.0 $yl1 w 0.15 l 15 nf 1
+device RN sg13_lv_nmos -26.0 $yl1 w 0.15 l 30 nf 1
 device RA sg13_lv_nmos -47.0 $yl2 w 0.15 l 20 nf 1
-hookup RN {GN VSS} VDC -42.0
-hookup RP {GP VDC} VSS -18.0
-hookup RA {A SW} VDC -52.0
-r nwell -29.6 18.4 -11.4 20.9
-ntap -12.4 18.8 -11.6 20.5
-stack -12.0 19.2 1 3
-column VDC -12.0 19.2 up
+hookup RP {GP VDC} VSS -52.0
+hookup RN {GN VSS} VDC -30.0
+hookup RA {A SW} VDC -50.5
+r nwell -62.6 18.4 -43.4 20.9
+ntap -62.2 18.8 -61.4 20.5
+stack -61.8 19.2 1 3
+column VDC -61.8 19.2 up
 
-# caps: bank fixed and switched, then the PMOS and NMOS gate caps
+# caps: the gate caps over their own devices, then the bank's fixed and switched caps; the fixed
+# cap's bottom plate (B) is the one beside the NMOS gate cap, because B drives that gate
 set yc 48.1
-cap CF 10 -54.8 $yc
-cap CS 9.3 -43.2 $yc
-cap CP 12 -30.1 $yc
-cap CN 12 -15.9 $yc
-cap_down CF 10 -54.8 $yc B -58.3 A -53.3
-cap_down CS 9.3 -43.2 $yc SW -45.8 A -42.3
-cap_down CP 12 -30.1 $yc GP -34.3 B -28.8
-cap_down CN 12 -15.9 $yc GN -20.3 B -14.3
+cap CP 12 -53.8 $yc
+cap CN 12 -39.6 $yc
+cap CF 10 -26.4 $yc
+cap CS 9.3 -14.55 $yc
+cap_down CP 12 -53.8 $yc GP -55.0 B -50.0
+cap_down CN 12 -39.6 $yc GN -36.5 B -43.0
+cap_down CF 10 -26.4 $yc B -29.5 A -23.5
+cap_down CS 9.3 -14.55 $yc SW -17.5 A -12.0
 
 # half tracks: the RFP pair reaches the axis for the crossing
 land A -1.5
@@ -488,8 +489,8 @@ proc pin {name n x1 y1 x2 y2} {
     label $name FreeSans 1 0 0 0 c m6
     port make $n
 }
-pin RFP 1 -57.0 46.0 -52.6 50.2
-pin RFN 2 52.6 46.0 57.0 50.2
+pin RFP 1 -28.6 46.0 -24.2 50.2
+pin RFN 2 24.2 46.0 28.6 50.2
 pin VDC 4 -19.0 86.0 -12.0 94.0
 r m5 12.0 88.0 19.0 94.0
 via 5 15.5 93.0

@@ -44,7 +44,7 @@ proc rail_and_selector {} {
         hookup DV$side $nets $x [mid DV$side $a]
     }
 
-    # coupling caps at the outer ends: bottom plate to X on metal5, top plate up to the fixed cap's tab
+    # coupling caps at the outer ends: bottom plate to X on metal5, top plate up to the own RF track
     foreach s {-1 1} side {1 2} own {A B} {
         set xc [expr {$s * 57.0}]
         cap CC$side 9 $xc 7.8
@@ -52,7 +52,10 @@ proc rail_and_selector {} {
         r m5 [expr {$s * 52.5}] 12.3 [expr {$s * 51.0}] 13.3
         via 4 [expr {$s * 50.5}] $ty(X)
         keep m6 $own [expr {$s * 55.5}] 8.0 [expr {$s * 57.5}] [expr {$ty(A) + 1.0}] 1.64
-        keep m6 $own [expr {$s * 55.5}] [expr {$ty(A) - 1.0}] [expr {$s * 53.3}] [expr {$ty(A) + 1.0}] 1.64
+        keep m5 $own [expr {$s * 56.0}] [expr {$ty(A) - 0.5}] [expr {$s * 57.0}] [expr {$ty(A) + 0.5}]
+        via 5 [expr {$s * 56.5}] $ty(A)
+        via 4 [expr {$s * 56.5}] $ty(A)
+        land A [expr {$s * 56.5}]
     }
 
     # rail hold cap: top plate to VSW, bottom plate to the ring
