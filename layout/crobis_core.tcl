@@ -1,5 +1,4 @@
-# crobis_core: bootstrapped bridge and band bank, drawn for Magic 8.3 in batch
-# run from build/layout: magic -dnull -noconsole -rcfile <kit magicrc> ../../layout/crobis_core.tcl
+# run by make layout inside build/layout, where Magic writes the generated device cells
 
 set here [file dirname [file normalize [info script]]]
 drc off
@@ -31,7 +30,7 @@ proc keep {layer net x1 y1 x2 y2 {gap 0.22}} {
     if {$x1 > $x2} { lassign [list $x1 $x2] x2 x1 }
     if {$y1 > $y2} { lassign [list $y1 $y2] y2 y1 }
     foreach s $shapes {
-        lassign $s l n a1 b1 a2 b2 where
+        lassign $s l n a1 b1 a2 b2
         if {$l ne $layer || $n eq $net} continue
         if {$x1 < $a2 + $gap && $a1 < $x2 + $gap && $y1 < $b2 + $gap && $b1 < $y2 + $gap} {
             error "$layer: $net at ($x1 $y1 $x2 $y2) meets $n at ($a1 $b1 $a2 $b2)"
@@ -69,9 +68,8 @@ proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} { via $n $x $y }
 }
 
-# channel tracks on metal4, from the devices' side down
-
-# the gate tracks sit beside B, which drives them through their caps, and away from SW
+# channel tracks on metal4, from the devices' side down; the gate tracks sit beside B, which
+# drives them through their caps, and away from SW
 set tracks {
     VDC 0.8  VSS 0.8  A 1.0  SW 0.4  B 1.0  GP 0.4  GN 0.4
     SWG 0.4  VBN 0.4  VBP 0.4  PK 0.4  VL 0.4
@@ -109,9 +107,7 @@ proc tracks_from_lands {} {
     foreach {net xs} $lands {
         lassign $net name side
         if {![info exists ::ty($name)]} continue
-        if {$side eq ""} {
-            if {$name in $halfnets} continue
-        }
+        if {$side eq "" && $name in $halfnets} continue
         set xs [lsort -real $xs]
         track $name [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
     }
@@ -128,7 +124,6 @@ proc geometry {def} {
     set layer ""
     set strips {}
     set gates {}
-    set wells {}
     while {[gets $f line] >= 0} {
         if {[regexp {^magscale 1 2} $line]} { set unit 0.005 }
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -137,12 +132,11 @@ proc geometry {def} {
             switch $layer {
                 ndiffc - pdiffc { lappend strips $box }
                 polycont { lappend gates $box }
-                nwell { lappend wells $box }
             }
         }
     }
     close $f
-    set geo($def) [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates] $wells]
+    set geo($def) [list [lsort -real -index 0 $strips] [lsort -real -index 0 $gates]]
     return $geo($def)
 }
 
@@ -159,9 +153,6 @@ proc device {name type x y args} {
     identify $name
     select clear
     set devices [dict set devices $name [list $def $x $y]]
-    set xs {}
-    foreach i [lindex [geometry $def] 0] { lappend xs [format %.3f [expr {$x + ([lindex $i 0] + [lindex $i 2]) / 2.0}]] }
-    puts "DEV $name strips $xs gate [gatebox $name]"
     return $def
 }
 
@@ -196,12 +187,6 @@ proc gatebox {name} {
         set c [expr {max($c, $s)}]; set d [expr {max($d, $t)}]
     }
     return [list [expr {$x + $a - 0.05}] [expr {$y + $b}] [expr {$x + $c + 0.05}] [expr {$y + $d}]]
-}
-
-proc nstrips {name} {
-    global devices
-    lassign [dict get $devices $name] def
-    return [llength [lindex [geometry $def] 0]]
 }
 
 # a strip taken to metal3 at its end away from the gate, then to its track

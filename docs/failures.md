@@ -95,6 +95,32 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **Hysteresis depends on the ramp rate (open, noted).** Static 38 to 54 mV, 83 to 123 mV on the bench's
   12 mV/us ramp, which is the one the row is judged on.
 
+## crobis_core layout
+Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout deck), `--only lvs` and
+`--only spec` on the GDS from `make layout`.
+- **84 via enclosure errors (V1.c1, M2.c1, V2.c1, M3.c1).** Cause: Magic's smallest via area (0.26 um)
+  leaves 0.035 um of metal round the 0.19 um cut, and the deck wants 0.05 um on two opposite sides. Fix:
+  every via1 and via2 is drawn with both metals 0.6 um long in y (proc `cut`).
+- **Metal2 below its minimum area (M2.d) at the long devices' gate vias.** Same fix (0.26 x 0.6 um pads).
+- **Latch-up spacing (LU.b) at nine NMOS in the device row,** more than 20 um from the substrate ring.
+  Fix: a 0.8 um ptap strip across the core between the device row and the gate caps.
+- **TopMetal1 notches (TM1.b).** The VDC edge tab sat 1.5 um from the output cap's plate, and the pump
+  cap's top-plate landing 1.35 um from the fixed cap's tab. Fix: the edge tab moved out by 0.3 um, and the
+  pump cap's tab lands on its own part of the RF track.
+- **Metal1 and Metal2 spacing at narrow devices (M1.b, M2.b).** A via on the end of a 0.15 um device's
+  contact came within 0.18 um of its gate contact, and a gate via next to its bar left a 0.04 um notch.
+  Fix: such a contact is extended 0.5 um away from the gate before its via, and the gate bar is as tall
+  as the via pads.
+- **VCR of the extracted core 75.03 % at tt band 1 (row core_vcr, at least 75), against 77.17 % on the
+  schematic.** Hand runs of the extracted netlist: without its junction areas 75.84 %, without its
+  wiring capacitors 77.33 %, without only those on GN1/GN2/GP1/GP2 77.43 %, so the loss is the gate
+  nodes' wiring (17 to 18 fF a node, a quarter of it to SW or to the opposite RF pin, which swing against
+  the gate). Cause: every channel track ran the half's full width, and GP lay beside SW. Fix: each track
+  runs only between its outermost landings, the gate tracks lie beside B, the gate caps sit over their
+  own devices with the clamp-reference loads below, and the fixed cap (bottom plate B, which drives the
+  NMOS gate) sits beside the NMOS gate cap: 75.97 % (band 0) and 75.99 % (band 1), 12 fF a gate node.
+  The margin stays small; the remaining gate-node load is mostly to VSS (4.2 to 4.5 fF) and VDC.
+
 ## Benches and tools
 - **Symbol pins off by half a grid.** The hand-written symbols put pin boxes at y + 0.5, so xschem left the
   instances on nets net1..net9. Fix: boxes centred on the pin lines.
