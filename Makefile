@@ -2,7 +2,7 @@
 #   make            netlist the leaves and run the typical-corner demo (PCE and VCR at both bands)
 #   make test       what CI runs: build from source, tcltest cases, signoff run on each configuration
 #   make sim BENCH=pce CORNER=tt    one bench at one corner through signoff
-#   make layout     crobis_core drawn by Magic in batch (build/layout/crobis_core.gds) and its picture
+#   make layout     crobis_core drawn by Magic in batch (build/layout/crobis_core.gds); make layout-png its picture
 SHELL   := /bin/bash
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
@@ -56,7 +56,7 @@ test: netlist tcltest signoff
 	@echo "== signoff/pending (every row, cell and fault not met or not built yet) =="
 	@cat signoff/pending
 
-signoff: netlist
+signoff: netlist layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || exit 1; done
 
 # The typical-corner demo: PCE and VCR in both bands, through signoff's own benches.
