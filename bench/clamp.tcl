@@ -41,7 +41,7 @@ foreach r $runs {
     set ox [expr {max($ox, $o)}]
     set ds [expr {max($ds, $d)}]
     foreach sw {swa swb} {
-        set x [::crobis::meas::vec $raw v(xdut.xcore.xbank.$sw)]
+        set x [::crobis::meas::vec $raw v([::crobis::bench::core_net xbank.$sw])]
         set swmin [expr {min($swmin, [::crobis::meas::minimum $t $x [lindex $t 0] [lindex $t end]])}]
     }
     if {$tag eq "from0"} {

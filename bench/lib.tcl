@@ -191,3 +191,15 @@ proc ::crobis::bench::nodes {devs} {
     foreach dev $devs { foreach node [lrange $dev 2 5] { if {$node ne "0"} { dict set all $node 1 } } }
     return [dict keys $all]
 }
+
+# An inner net of the core (xrect.gn1) as the simulated netlist names it under xdut: the extracted
+# core is flat, so its nets read xrect_gn1.
+proc ::crobis::bench::core_net {net} {
+    variable cfg
+    set fh [open [dict get $cfg netlist]]
+    set text [read $fh]
+    close $fh
+    set flat [string map {. _} $net]
+    if {[regexp -nocase "\\m$flat\\M" $text]} { return xdut.xcore.$flat }
+    return xdut.xcore.$net
+}

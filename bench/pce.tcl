@@ -20,9 +20,9 @@ set cfg [::crobis::bench::setup pce]
 set f [dict get $cfg f]
 set band [dict get $cfg band]
 set boot {gn1 gn2 gp1 gp2 vbn vbp}
-set rail xdut.xcore.xbank.vsw
+set rail [::crobis::bench::core_net xbank.vsw]
 set saved [list v(rfp) v(rfn) i(vip) v(vdc) v($rail)]
-foreach n $boot { lappend saved v(xdut.xcore.xrect.$n) }
+foreach n $boot { lappend saved v([::crobis::bench::core_net xrect.$n]) }
 
 proc level {vs tstop} {
     global f band saved cycles apart boot step rail
@@ -48,7 +48,7 @@ proc level {vs tstop} {
     dict set r dv [expr {100.0 * abs([drift $t $vdc $a0 $a1 $t0 $t1]) / $vb}]
     set db 0.0
     foreach n $boot {
-        set x [vec $d v(xdut.xcore.xrect.$n)]
+        set x [vec $d v([::crobis::bench::core_net xrect.$n])]
         set db [expr {max($db, 1e3 * abs([drift $t $x $a0 $a1 $t0 $t1]))}]
     }
     dict set r db $db
