@@ -32,150 +32,39 @@ let cs_f = 131.2e-15
 set qmin = 0
 set onmin = 0
 set nq = 0
-* peak 0.55 V
-alterparam vp = 0.55
-reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
-let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-let vb2 = (v(rfp) - v(rfn))^2
-let ib2s = ib1^2
-meas tran vdc_v_a avg v(vdc) from=$&t0 to=$&t1
-meas tran vsw_v_a avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-meas tran ploss avg pw from=$&t0 to=$&t1
-meas tran vms avg vb2 from=$&t0 to=$&t1
-meas tran ims avg ib2s from=$&t0 to=$&t1
-let sapp = sqrt(vms*ims)
-let q_a = sqrt(sapp^2 - ploss^2)/ploss
-let on_a = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-print q_a on_a
-if vdc_v_a >= 0.5
-  if ($nq = 0) | (q_a < $qmin)
-    set qmin = "$&q_a"
+set sfx = ( a b c d e )
+let k = 0
+foreach peak 0.55 0.80 1.05 1.30 1.60
+  let k = k + 1
+  set x = $sfx[$&k]
+  alterparam vp = $peak
+  reset
+  tran 24p 3u 0 24p
+  let t1 = 3u
+  let t0 = 3u - 40/402e6
+  let ib1 = cs_f*deriv(v(rfp) - v(xcore.xbank.swa))
+  let ib2 = cs_f*deriv(v(rfn) - v(xcore.xbank.swb))
+  let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+  let vb2 = (v(rfp) - v(rfn))^2
+  let ib2s = ib1^2
+  meas tran vdc_v_{$x} avg v(vdc) from=$&t0 to=$&t1
+  meas tran vsw_v_{$x} avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+  meas tran ploss avg pw from=$&t0 to=$&t1
+  meas tran vms avg vb2 from=$&t0 to=$&t1
+  meas tran ims avg ib2s from=$&t0 to=$&t1
+  let sapp = sqrt(vms*ims)
+  let q_{$x} = sqrt(sapp^2 - ploss^2)/ploss
+  let on_{$x} = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+  print q_{$x} on_{$x}
+  if vdc_v_{$x} >= 0.5
+    if ($nq = 0) | (q_{$x} < $qmin)
+      set qmin = "$&q_{$x}"
+    end
+    if ($nq = 0) | (on_{$x} < $onmin)
+      set onmin = "$&on_{$x}"
+    end
+    set nq = 1
   end
-  if ($nq = 0) | (on_a < $onmin)
-    set onmin = "$&on_a"
-  end
-  set nq = 1
-end
-* peak 0.80 V
-alterparam vp = 0.80
-reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
-let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-let vb2 = (v(rfp) - v(rfn))^2
-let ib2s = ib1^2
-meas tran vdc_v_b avg v(vdc) from=$&t0 to=$&t1
-meas tran vsw_v_b avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-meas tran ploss avg pw from=$&t0 to=$&t1
-meas tran vms avg vb2 from=$&t0 to=$&t1
-meas tran ims avg ib2s from=$&t0 to=$&t1
-let sapp = sqrt(vms*ims)
-let q_b = sqrt(sapp^2 - ploss^2)/ploss
-let on_b = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-print q_b on_b
-if vdc_v_b >= 0.5
-  if ($nq = 0) | (q_b < $qmin)
-    set qmin = "$&q_b"
-  end
-  if ($nq = 0) | (on_b < $onmin)
-    set onmin = "$&on_b"
-  end
-  set nq = 1
-end
-* peak 1.05 V
-alterparam vp = 1.05
-reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
-let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-let vb2 = (v(rfp) - v(rfn))^2
-let ib2s = ib1^2
-meas tran vdc_v_c avg v(vdc) from=$&t0 to=$&t1
-meas tran vsw_v_c avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-meas tran ploss avg pw from=$&t0 to=$&t1
-meas tran vms avg vb2 from=$&t0 to=$&t1
-meas tran ims avg ib2s from=$&t0 to=$&t1
-let sapp = sqrt(vms*ims)
-let q_c = sqrt(sapp^2 - ploss^2)/ploss
-let on_c = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-print q_c on_c
-if vdc_v_c >= 0.5
-  if ($nq = 0) | (q_c < $qmin)
-    set qmin = "$&q_c"
-  end
-  if ($nq = 0) | (on_c < $onmin)
-    set onmin = "$&on_c"
-  end
-  set nq = 1
-end
-* peak 1.30 V
-alterparam vp = 1.30
-reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
-let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-let vb2 = (v(rfp) - v(rfn))^2
-let ib2s = ib1^2
-meas tran vdc_v_d avg v(vdc) from=$&t0 to=$&t1
-meas tran vsw_v_d avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-meas tran ploss avg pw from=$&t0 to=$&t1
-meas tran vms avg vb2 from=$&t0 to=$&t1
-meas tran ims avg ib2s from=$&t0 to=$&t1
-let sapp = sqrt(vms*ims)
-let q_d = sqrt(sapp^2 - ploss^2)/ploss
-let on_d = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-print q_d on_d
-if vdc_v_d >= 0.5
-  if ($nq = 0) | (q_d < $qmin)
-    set qmin = "$&q_d"
-  end
-  if ($nq = 0) | (on_d < $onmin)
-    set onmin = "$&on_d"
-  end
-  set nq = 1
-end
-* peak 1.60 V
-alterparam vp = 1.60
-reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
-let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-let vb2 = (v(rfp) - v(rfn))^2
-let ib2s = ib1^2
-meas tran vdc_v_e avg v(vdc) from=$&t0 to=$&t1
-meas tran vsw_v_e avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-meas tran ploss avg pw from=$&t0 to=$&t1
-meas tran vms avg vb2 from=$&t0 to=$&t1
-meas tran ims avg ib2s from=$&t0 to=$&t1
-let sapp = sqrt(vms*ims)
-let q_e = sqrt(sapp^2 - ploss^2)/ploss
-let on_e = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-print q_e on_e
-if vdc_v_e >= 0.5
-  if ($nq = 0) | (q_e < $qmin)
-    set qmin = "$&q_e"
-  end
-  if ($nq = 0) | (on_e < $onmin)
-    set onmin = "$&on_e"
-  end
-  set nq = 1
 end
 let q_min = $qmin
 let on_min = $onmin

@@ -7,6 +7,9 @@
 # pgood_early_ns, the time PGOOD is asserted while VDC is at least 0.2 V but below 0.52 V (the lowest
 # threshold the specification allows), which is 0 also where PGOOD never asserts because VDC stays
 # below the detector's threshold; and pgood_vdc_v, VDC at PGOOD's first assertion, where it asserts.
+# The bank's switch gate and rail are saved from the cold run: vswg_v is the switch gate's mean over its
+# last 40 cycles and vswg_max_v its peak, so band 1 shows the gate held at VSS from t = 0 (R16);
+# vsw_max_v is the rail's peak.
 set here [file dirname [info script]]
 source [file join $here lib.tcl]
 source [file join $here .. meas meas.tcl]
@@ -18,12 +21,14 @@ set band [dict get $cfg band]
 set vs [expr {sqrt(400.0 * 1e-3 * pow(10.0, -12.0 / 10.0))}]
 set tstop 3.0e-6
 set tmax [expr {1.0 / ($f * 100.0)}]
+set swg xdut.xcore.xbank.swg
+set vsw xdut.xcore.xbank.vsw
 
 proc deck {tag init} {
-    global f band vs tstop tmax
+    global f band vs tstop tmax swg vsw
     set body [::crobis::bench::preamble "crobis start: band $band, $tag"]
     append body "\nxlink SRCP RFN crobis_link vs=$vs f=$f\n[::crobis::bench::dut]"
-    append body "\n.option method=gear reltol=1e-4\n.save v(vdc) v(pgood)\n$init"
+    append body "\n.option method=gear reltol=1e-4\n.save v(vdc) v(pgood) v($swg) v($vsw)\n$init"
     return $body
 }
 # Warm: VDC held at 1.0 V for the operating point, then released.
@@ -57,4 +62,8 @@ foreach t $tc x $vc y [vec $cold v(pgood)] {
     set tp $t
 }
 ::crobis::bench::say pgood_early_ns [expr {$early * 1e9}]
+set gate [vec $cold v($swg)]
+::crobis::bench::say vswg_v [mean $tc $gate $a $b]
+::crobis::bench::say vswg_max_v [tcl::mathfunc::max {*}$gate]
+::crobis::bench::say vsw_max_v [tcl::mathfunc::max {*}[vec $cold v($vsw)]]
 if {$pgvdc eq ""} { puts "pgood: not asserted in the cold start" } else { ::crobis::bench::say pgood_vdc_v $pgvdc }
