@@ -5,7 +5,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 *   i_b1, i_b2 = the currents of CS1 and CS2 into the switch nodes SWA, SWB: C_S d/dt of each cap's voltage;
 *   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
 *   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
-* C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
+* C_S only scales both powers, so Q does not depend on it (176.0 fF, cap_cmim 10.78 x 10.78 um at cap_typ).
 * Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X; and q_min, the
 * lowest Q among the peaks whose VDC is at least 0.5 V (0 if none is: an empty set never passes).
 * An open switch also shows a high Q (C_S in series with the switch's junctions is nearly lossless), so
@@ -16,7 +16,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include build/netlist/crobis_core.spice
-.param band=0 vp=1.05 cs=131.2f
+.param band=0 vp=1.05 cs=176.0f
 .param f='band ? 434e6 : 402e6'
 VP SP CM sin(0 {vp/2} {f})
 VN CM RFN sin(0 {vp/2} {f})
@@ -27,7 +27,7 @@ xcore RFP RFN BAND VDC 0 crobis_core
 RL VDC 0 20k
 CL VDC 0 1p
 .control
-let cs_f = 131.2e-15
+let cs_f = 176.0e-15
 * q_min and whether any peak counted: shell variables, since each run makes a new plot
 set qmin = 0
 set onmin = 0
@@ -53,15 +53,18 @@ foreach peak 0.55 0.80 1.05 1.30 1.60
   meas tran vms avg vb2 from=$&t0 to=$&t1
   meas tran ims avg ib2s from=$&t0 to=$&t1
   let sapp = sqrt(vms*ims)
-  let q_{$x} = sqrt(sapp^2 - ploss^2)/ploss
-  let on_{$x} = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+  let q = sqrt(sapp^2 - ploss^2)/ploss
+  let on = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+  let vdc_now = vdc_v_{$x}
+  let q_{$x} = q
+  let on_{$x} = on
   print q_{$x} on_{$x}
-  if vdc_v_{$x} >= 0.5
-    if ($nq = 0) | (q_{$x} < $qmin)
-      set qmin = "$&q_{$x}"
+  if vdc_now >= 0.5
+    if ($nq = 0) | (q < $qmin)
+      set qmin = "$&q"
     end
-    if ($nq = 0) | (on_{$x} < $onmin)
-      set onmin = "$&on_{$x}"
+    if ($nq = 0) | (on < $onmin)
+      set onmin = "$&on"
     end
     set nq = 1
   end

@@ -10,19 +10,19 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=BAND}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDC}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 T {crobis_bank: tank C of both bands; switch gate from the RF pump rail VSW, selected by BAND against VDC} -400 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF1 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF1 w=9.67u l=9.67u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l0 lab=RFP}
 C {lab_pin.sym} 0 30 0 1 {name=l1 lab=RFN}
 T {CF1: half of the fixed tank C, trimmed for the pump caps so the 434 MHz tuning stays} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CF2 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CF2 w=9.67u l=9.67u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l2 lab=RFN}
 C {lab_pin.sym} 200 30 0 1 {name=l3 lab=RFP}
 T {CF2: other half, plates swapped, so each pin sees the same plate} 140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS1 w=9.44u l=9.44u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS1 w=10.78u l=10.78u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l4 lab=RFP}
 C {lab_pin.sym} 400 30 0 1 {name=l5 lab=SWA}
 T {CS1: switched cap; CS1 and CS2 in series less the open switch give delta C = 16.6 % of the 434 MHz tank} 340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS2 w=9.44u l=9.44u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS2 w=10.78u l=10.78u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l6 lab=RFN}
 C {lab_pin.sym} 600 30 0 1 {name=l7 lab=SWB}
 T {CS2: as CS1 on RFN} 540 45 0 0 0.15 0.15 {}
