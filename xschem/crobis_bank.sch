@@ -149,7 +149,7 @@ C {lab_pin.sym} 420 850 0 1 {name=l90 lab=VSW}
 C {lab_pin.sym} 380 880 0 0 {name=l91 lab=A1}
 C {lab_pin.sym} 420 910 0 1 {name=l92 lab=X}
 C {lab_pin.sym} 420 880 0 1 {name=l93 lab=VSW}
-T {MCA, MCB: compare the stack currents; X rises where they cross (1.41 V tt, 1.47 V ss 0 C, 1.25 V ff 70 C)} 340 925 0 0 0.15 0.15 {}
+T {MCA, MCB: compare the stack currents; X rises where they cross, VSW 1.40 V tt, 1.46 V ss 0 C, 1.23 V ff 70 C} 340 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 880 0 0 {name=MCB w=0.15u l=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 850 0 1 {name=l94 lab=X}
 C {lab_pin.sym} 580 880 0 0 {name=l95 lab=B1}

@@ -46,6 +46,30 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   0.8 V peak (VSW 0.28 V), yet Q was 113: an open switch leaves a nearly lossless capacitive branch. Fix:
   the bench also prints on_X, the branch current against that of a closed switch (C_S/2 across the pins),
   and its lowest value on_min over the counted peaks; own row bank_on.
+- **Second design: a detector with a plain long inverter stopped the pump at 0.7 to 0.8 V.** Core with an
+  ideal 1.3 V peak source, tt, 2 us (hand run): VSW 0.70 V (band 0), 0.82 V (band 1), EN at 0.04 V. Cause:
+  with both inverter devices 0.15/30 the NMOS is far stronger, so the inverter tripped at X = 0.2 V, and X
+  sat at 0.23 to 0.29 V while the stack nodes were still settling. Fix: EN is pulled up by MIP, a copy of
+  stack A (gate on A1), and pulled down by MIN (0.15/8) from X. The detector then trips at 1.40, 1.46 and
+  1.23 V (tt, ss 0 C, ff 70 C, .dc) and draws 80, 32 and 138 nA there.
+- **Detector stacks that did not trip where needed.** Two PMOS against three NMOS diodes (the limiter's
+  ratio) leaves weak inversion near 1.45 V and never trips below 2 V; three PMOS against four NMOS with
+  16/40 um lengths never tripped below 1.8 V; stacks with both device types in each tripped at pA at ss
+  0 C. A 0.15/4 output inverter drew 0.25 to 0.45 uA at the trip (about 1 pp of PCE). Kept: three PMOS
+  0.15/11 against four NMOS 0.15/40, MCB 0.15/40.
+- **Rail overshoot in a fast start, and a slow release (open).** Ideal 1.3 V peak source stepped on from
+  0 V, tt: VSW reached 1.91 V at 280 ns, and the pump then stayed off for more than 2 us, VSW falling to
+  1.0 V. Cause: the detector runs on tens of nA, and CA, which keeps MCA off while VSW rises, also carries
+  A1 down with VSW afterwards. The two diodes MK1/MK2 to VDC do not bound this case (VDC is already near
+  1 V). In the -12 dBm cold starts of the start bench the rail peaks at 1.44 V (tt) and 1.33 V (slow_cold),
+  and in the bank bench at slow_cold it sits at 1.18 to 1.24 V for VDC above 0.8 V, below the 1.46 V trip.
+- **Tuning moved with the new rail.** With the switch at 20 um and CS 9.44 um (small-signal delta C
+  unchanged) the band-1 tank C rose by 18 fF (ideal 1.1 V peak drive, VDC held at 0.9 V, tt: 340.7 against
+  322.7 fF), because the old pump caps and the new switch load the pins differently at large signal. Fix:
+  CS 10.78 um and CF 9.67 um: 373.5 and 322.3 fF in bands 0 and 1 (old bank 374.5 and 322.7 fF).
+- **The bank bench's loop lost its values.** signoff sim, bank, slow_cold: "vector vdc_v_{a} is not
+  available". Cause: ngspice substitutes {$x} in let and meas names but not inside an if expression.
+  Fix: each pass copies its values to fixed names (q, on, vdc_now) before the comparison.
 
 ## crobis_lim (detail: docs/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
