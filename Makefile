@@ -11,12 +11,13 @@ NETDIR  := $(BUILD)/netlist
 XSCHEMRC := xschem/xschemrc
 LEAVES  := crobis_rect crobis_bank crobis_core crobis_lim crobis_por
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
+DECKS   := $(BUILD)/bench/pgood.sp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= pce
 CORNER  ?= tt
 
-.PHONY: all netlist demo test tcltest signoff sim design clean
+.PHONY: all netlist decks demo test tcltest signoff sim design clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -30,6 +31,13 @@ $(NETDIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 $(NETDIR)/crobis_core.spice: $(NETDIR)/crobis_rect.spice $(NETDIR)/crobis_bank.spice
 
+# Generated decks (the pgood waveform is computed, not typed).
+decks: $(DECKS)
+
+$(BUILD)/bench/pgood.sp: bench/pgood.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
 tcltest:
 	tclsh tests/all.tcl
 
@@ -38,19 +46,19 @@ test: netlist tcltest signoff
 	@echo "== signoff/pending (every row, cell and fault not met or not built yet) =="
 	@cat signoff/pending
 
-signoff: netlist
+signoff: netlist decks
 	@for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || exit 1; done
 
 # The typical-corner demo: PCE and VCR in both bands, through signoff's own benches.
-demo: netlist
+demo: netlist decks
 	signoff sim signoff/crobis.toml pce --corner tt
 	signoff sim signoff/crobis.toml vcr --corner tt
 
 # The design benches at one corner (CORNER=tt by default).
-design: netlist
+design: netlist decks
 	for b in rect bank lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
 
-sim: netlist
+sim: netlist decks
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
 
 clean:

@@ -16,7 +16,7 @@ open. The case is real: on the macro the limiter lets VDC reach about 1.7 V (sig
 2. PGOOD never checked at the slope of a real cold start
 --------------------------------------------------------
 Only the 10 ns and 100 us ramps were run; a -12 dBm start rises at a few mV/ns, where a lagging sense node
-asserts early. **Bench:** bench/pgood.sp adds rising ramps of 100 ns, 300 ns, 1 us and 10 us to early_v;
+asserts early. **Bench:** the pgood bench (bench/pgood.tcl) adds rising ramps of 100 ns, 300 ns, 1 us and 10 us to early_v;
 bench/start.tcl reports the time PGOOD is asserted below VDC = 0.52 V in the cold start (own row
 ``pgood_start``, at most 0 ns; it is 0 also where VDC stays below the threshold and PGOOD rightly never
 asserts), and the VDC at its first assertion. **Status:** fixed for the detector (early_v equals the slow ramp's rise in every run).
@@ -24,7 +24,7 @@ asserts), and the VDC at its first assertion. **Status:** fixed for the detector
 3. PGOOD reasserts early after a short dropout
 ----------------------------------------------
 Internal nodes starved of current keep their 'good' state through a 120 ns dropout. **Bench:**
-bench/pgood.sp adds decays from 0.9 V to 0.3 V and to 0.1 V, each followed at once by 10 ns and 100 ns
+the pgood bench (bench/pgood.tcl) adds decays from 0.9 V to 0.3 V and to 0.1 V, each followed at once by 10 ns and 100 ns
 rises, all inside early_v. **Status:** fixed (the detector's reset devices MRS and the held copy H).
 
 4. The steady-state test accepts a run that is still settling
