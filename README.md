@@ -74,17 +74,19 @@ listed in signoff/pending, which CI prints.
 |---|---|
 | xschem/ | leaf schematics and symbols: crobis_rect, crobis_bank, crobis_core, crobis_lim, crobis_por |
 | spice/ | top level crobis.spice, estimated wire loads |
-| bench/ | ngspice decks (vcr, idle, pgood, lim, rect, bank) and Tcl command benches (pce, start, clamp), the link |
+| bench/ | ngspice decks (vcr, idle, lim, rect, bank), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress), the link |
 | meas/ | the Tcl that measures power, PCE and VCR from raw files (docs/meas.md) |
 | tests/ | tcltest cases of meas/, and the decks in tests/cases/ that write their raw files |
 | signoff/ | crobis.toml, the locked limits crobis.limits.toml, and pending |
 | docs/ | block notes (docs/blocks/), failures.md, review.md, conventions.md, meas.md |
 | doc/ | design_review.rst (second review of the plan) |
-| tools/ | handsim (one deck by hand with the kit's models), porstress (detector node stress on fast edges), results_table (the table above, from a run's folder) |
+| tools/ | handsim (one deck by hand with the kit's models), results_table (the table above, from a run's folder) |
 
 CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of commit 62cf68a with an empty HOME,
 `.ci/run` took 1960 s (32.7 min) on this machine's 8 cores and ended SIGNOFF OPEN, with 14 of 22 rows met
 and every failure on the pending list. Nearly all of it is the signoff run (1957 s): the pce search
 (fast_hot needs a doubled run for steadiness: about 20 min a band), the 180 pgood runs (30 samples x 3
-corners x 2 bands, about 20 s each), then clamp, start, idle and the bank bench; netlisting and the
-tcltest cases take seconds. That is over CI's aim of 30 min (pending row ci_time).
+corners x 2 bands, about 20 s each at that commit), then clamp, start, idle and the bank bench;
+netlisting and the tcltest cases take seconds. That is over CI's aim of 30 min (pending row ci_time).
+The pgood deck is now written by bench/pgood.tcl (`make decks`) and takes about 6 s a run (a corner of
+60 runs in 177 to 192 s on two cores); CI has not been rerun since.

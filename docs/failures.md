@@ -94,6 +94,32 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   divider diodes ten times wider: rise 0.624 V at ss 0 C.
 - **Hysteresis depends on the ramp rate (open, noted).** Static 38 to 54 mV, 83 to 123 mV on the bench's
   12 mV/us ramp, which is the one the row is judged on.
+- **PGOOD's release depends on the level VDC decays from (R18); not mended.** Pgood bench with decays
+  (tau 100 ns) from settled 1.2, 0.9 and 0.7 V, 30 samples x 2 bands: release lag -0.17..-0.05 V from
+  1.2 V, but +0.04..+0.14 V from 0.9 V and +0.18..+0.30 V from 0.7 V at tt, slow_cold and fast_hot.
+  Cause: MR fires only once VDC has fallen about |Vtp| plus some overdrive (0.3 to 0.45 V) below the held
+  copy H, since it must swing `gr` (about 10 fF) in a few ns; from 0.7 V the fall threshold is only
+  0.18 V below. Tried on the detector alone (tt unless named; release VDC from 1.2 / 0.9 / 0.7 V against
+  a slow-ramp fall of 0.531 V, third cut 0.678 / 0.436 / 0.279 V):
+  - MR 16/0.5, MGR's gate on d4 or d5: 0.671 / 0.418 / 0.261 V and 0.686 / 0.420 / 0.260 V.
+  - MR 40/0.5, MGR on d5: 0.236 / 0.069 / 0.001 V. MR's gate capacitance to VDC pulls H and `x` down
+    with VDC, so the held copy is lost.
+  - CH 0.73 pF (22 x 22 um), MR 8/0.5: 0.779 / 0.496 / 0.299 V (slow_cold 0.719 / 0.428 / 0.219 V
+    against a fall of 0.505 V). CH 1.35 pF with MR 16/0.5: 0.804 / 0.455 / 0.264 V.
+  - MPH's gate on tap (2/1) or d2 (1/1) with MR 24/1, so that H follows VDC through a device whose
+    strength falls with VDC: no release in any decay; `x` is pulled to -0.2 V by MR's gate-drain
+    capacitance while H - VDC is only 0.28 V.
+  Not fixed. Any comparison of VDC with a level that does not scale with it needs a biased comparator,
+  and every zero-current rest point leaves the release device a threshold short of conducting, while
+  the idle budget (220 nA at 1.0 V, 219.6 nA used) leaves no room for a standing bias.
+- **The pgood deck took about 20 s a run and came with a PWL of 2,000 lines from no committed
+  source.** 21.1 s at tt with a 20 ns max step (25,229 points); 10.5 s with 1 us, since every PWL point
+  is a breakpoint and the decays were sampled every 5 ns. Fix: `bench/pgood.tcl` writes the deck, each
+  decay an analytic term beside the ramp PWL, max step 200 ns: 5.8 s (3,772 points). Against 20 ns
+  steps, rise_v moves 0.6 mV and fall_v 0.02 mV.
+- **Two of 120 runs stopped with "timestep too small" at a 1 us max step** (tt band 1 sample 2, bank
+  node x1 at 258 us; slow_cold band 0 sample 26, rfp at 139 us, both on the slow ramp). Fix: 200 ns;
+  both then ran clean, as they did at 500 ns.
 
 ## Benches and tools
 - **Symbol pins off by half a grid.** The hand-written symbols put pin boxes at y + 0.5, so xschem left the

@@ -1,9 +1,9 @@
 # crobis_por: power-on detector (third cut)
 
 Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (44 kit devices, the reason for each size
-beside it), symbol `xschem/crobis_por.sym`, bench `bench/pgood.sp`, node-stress design bench
-`tools/porstress`. No bias current: the detector
-runs from VDC and draws only its own sense current and leakage.
+beside it), symbol `xschem/crobis_por.sym`. The pgood deck is written by `bench/pgood.tcl` into
+`build/bench/pgood.sp` (`make decks`); the node-stress design bench is `bench/porstress.tcl`. The
+detector has no bias current: it runs from VDC and draws only its own sense current and leakage.
 
 ## Topology
 
@@ -32,11 +32,75 @@ runs from VDC and draws only its own sense current and leakage.
 The trip follows V_trip = (Vtp - k Vtn)/(1 - k a), with a = 6/7 and k = sqrt(bn/bp). A common
 threshold shift moves it by d (1 - k)/(1 - k a), so the stacks are sized for k near 1 (R9).
 
+## Release from a settled level (R18): open
+
+The release lag is taken from 100 ns decays that start from settled 1.2, 0.9 and 0.7 V, and
+release_lag_v is the worst of the three. PGOOD releases early from 1.2 V but late from the lower
+levels, because MR fires only once VDC has fallen about a threshold below the held copy H. The
+detector is unchanged (third cut), so row release_lag is missed at every corner.
+
+`signoff sim signoff/crobis.toml pgood --corner C -j 2 --out build/signoff/por_C`, 30 samples x 2
+bands; [min .. max] over the 60 values:
+
+| figure | tt | slow_cold | fast_hot | row or budget |
+|---|---|---|---|---|
+| rise_v (V) | 0.612 .. 0.635 | 0.612 .. 0.633 | 0.600 .. 0.677 | 0.52 .. 0.72 (budget 0.62 +- 0.08) |
+| fall_v (V) | 0.517 .. 0.539 | 0.489 .. 0.514 | 0.514 .. 0.576 | - |
+| hyst_v (mV) | 89 .. 99 | 116 .. 127 | 82 .. 101 | >= 50 (budget 80 .. 150) |
+| early_v (V) | 0.612 .. 0.635 | 0.612 .. 0.633 | 0.600 .. 0.677 | >= 0.52 |
+| lag12_v (mV) | -168 .. -135 | -141 .. -112 | -148 .. -55 | - |
+| lag09_v (mV) | +80 .. +102 | +106 .. +139 | +40 .. +105 | - |
+| lag07_v (mV) | +233 .. +260 | +268 .. +299 | +184 .. +245 | - |
+| release_lag_v (mV) | +233 .. +260 | +268 .. +299 | +184 .. +245 | <= 50 |
+
+From 0.7 V the fall threshold lies only 0.18 V below the settled level. MR must swing `gr` (about
+10 fF) within a few ns, which takes a few hundred nA, and it reaches that only with |Vtp| plus some
+overdrive (0.3 to 0.45 V) between H and VDC. Larger MR, a weaker MGR and a larger CH were tried on the
+detector alone (docs/failures.md, crobis_por). The best of them, CH 0.73 pF, brought the 0.9 V lag to
+about +35 mV at tt but left the 0.7 V release at 0.30 V. A release at a level that does not scale with
+VDC needs a biased comparator, and the idle budget has no room for a standing bias (219.6 nA used of
+220 nA at 1.0 V, tt).
+
+The whole macro with RF removed at the -12 dBm point (hand decks `build/hand/rfoff/tt.sp` and `ss.sp`:
+the link at 0.200 V source peak, band 0, 20 kohm || 1 pF, RF stopped at 4 us, run with `tools/handsim`):
+
+| corner | settled VDC (V) | PGOOD released at (V) | slow-ramp fall, nominal (V) | lag (mV) |
+|---|---|---|---|---|
+| tt | 0.923 | 0.449 | 0.531 | +82 |
+| slow_cold | 0.807 | 0.299 | 0.505 | +206 |
+
+The fall thresholds are from `signoff sim signoff/crobis.toml pgood --corner C --samples 0`. PGOOD
+releases 4.09 us (tt) and 4.14 us (slow_cold) after RF stops at 4 us, so R18's case stands as found.
+
+## The pgood bench
+
+`bench/pgood.tcl` writes the deck. VDC is a PWL for the ramps and holds, plus one analytic
+exponential term for each decay. Every ramp of the Definitions is in it: the 10 ns start, the
+100 ns, 300 ns, 1 us and 10 us rises, each followed by a decay, the dropouts from 0.9 V to 0.3 V and
+to 0.1 V with 10 ns and 100 ns rises, the 12 mV/us ramp 0 -> 1.2 -> 0 V, and 25 us at 1.0 V for the
+idle current (i_vdc_na, the whole macro). The decays from settled 0.9 and 0.7 V follow 1 us ramps
+and 5 us holds. early_v covers every rising segment.
+
+| deck | max step | points | ngspice time, tt, one core | rise_v (V) | fall_v (V) |
+|---|---|---|---|---|---|
+| earlier deck (PWL, decays sampled every 5 ns) | 20 ns | 25,229 | 21.1 s | 0.62703 | 0.53117 |
+| earlier deck | 1 us | 10,614 | 10.5 s | 0.62669 | 0.53120 |
+| `bench/pgood.tcl` | 20 ns | 18,034 | 16.8 s | 0.62703 | 0.53117 |
+| `bench/pgood.tcl` (default) | 200 ns | 3,772 | 5.8 s | 0.62644 | 0.53119 |
+
+The times are for the nominal tt run (`--samples 0`), with ngspice run on the signoff run folder's
+deck. Most of the cost was the PWL's breakpoints, because every point costs the solver about five
+steps and each decay had about 300 points. The slow ramp costs little, since PGOOD's own edges set
+the steps where the thresholds are found. A 1 us max step was faster, but two of 120 runs stopped
+with "timestep too small" on the slow ramp, in the bank and at rfp. Against the 20 ns run, rise_v
+moves 0.6 mV, fall_v 0.02 mV and each lag less than 1.1 mV. A corner of 60 runs took 177 to 192 s
+on two cores, about 18 core-minutes for CI's 180 runs, down from about 60.
+
 ## What the third cut changed, and why: node stress on fast edges
 
 **The fault.** On fast VDC edges the inner nodes of the NMOS stack ran far outside the rails, and the
 macro's oxide figure was taken from them (clamp bench, tt, band 0, second cut: xpor.xmn6 oxide 4.33 V,
-xpor.xmn7 Vds 4.88 V). `tools/porstress` (a design bench: the detector alone, VDC 0 -> 1.5 V in 10 or
+xpor.xmn7 Vds 4.88 V). The porstress bench (a design bench, then `tools/porstress`: the detector alone, VDC 0 -> 1.5 V in 10 or
 30 ns from discharged nodes, held, then 1.5 V -> 0 in the same time, PGOOD on 50 fF) gives, for the
 second cut at tt:
 
@@ -59,13 +123,13 @@ nh to VSS (CN1..CN6, CNH). A hand run with 1 fF on n6 alone (build/hand/porstep.
 n5 at 3.57 V. Fewer, longer devices cannot replace the stack: the kit's pcell limit for sg13_lv_nmos is L <= 10 um
 (`nmos_maxL` in the kit's sg13g2_tech.json), so W/L 1/467 at W = 0.15 um needs seven 10 um devices.
 The caps add 28 fF to a stack that moves at nA, which the slow-ramp trips do not show (tt nominal:
-rise 0.6258 -> 0.6271 V, fall 0.5323 -> 0.5311 V, hand copy of bench/pgood.sp).
+rise 0.6258 -> 0.6271 V, fall 0.5323 -> 0.5311 V, hand copy of the pgood deck of the time).
 
 **Cause, release path.** On the 10 ns fall, `gr` was pulled to -0.21 V while H held 1.50 V: MGR
 (0.15/10, gate on VDC) put its channel charge onto `gr` faster than its own on-resistance could
 return it. That dip goes as L^2 of MGR, and is not set by the capacitance of `gr`.
 
-**Fix, release path**, after these trials (tt, hand copies of bench/pgood.sp unless named):
+**Fix, release path**, after these trials (tt, hand copies of the pgood deck of the time unless named):
 
 | trial | result | kept |
 |---|---|---|
@@ -88,7 +152,8 @@ Device count: 36 -> 44 (seven caps, MRC).
 ## What ran (third cut)
 
 Sign-off benches on the netlisted schematic (`make netlist`), 30 mismatch samples x 2 bands at each
-corner (`signoff sim signoff/crobis.toml pgood --corner C`); [min .. max] over the 60 values:
+corner (`signoff sim signoff/crobis.toml pgood --corner C`, with the pgood deck of the time, which
+decayed from 1.2 V only); [min .. max] over the 60 values:
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
@@ -96,13 +161,14 @@ corner (`signoff sim signoff/crobis.toml pgood --corner C`); [min .. max] over t
 | fall_v (V) | 0.517 .. 0.539 | 0.489 .. 0.514 | 0.514 .. 0.576 | - |
 | hyst_v (mV) | 90 .. 99 | 117 .. 127 | 82 .. 101 | >= 50 (budget 80 .. 150) |
 | early_v (V) | 0.613 .. 0.635 | 0.613 .. 0.634 | 0.600 .. 0.677 | >= 0.52 |
-| release_lag_v (mV) | -168 .. -136 | -138 .. -110 | -148 .. -54 | <= 50 |
+| release_lag_v (mV), decay from 1.2 V only | -168 .. -136 | -138 .. -110 | -148 .. -54 | <= 50 |
 
 Idle bench, tt (`signoff sim signoff/crobis.toml idle --corner tt`): i_por_na 219.6 nA (budget 250 nA),
 i_lim_por_na 281.8 nA (row 400 nA), both bands.
 
-Node stress, `tools/porstress CORNER EDGE` on the netlist (the detector alone; with VDC at 1.5 V a
-device across the rails reads 1.5000 V):
+Node stress, the porstress bench of the time (`tools/porstress CORNER EDGE`, now
+`signoff sim signoff/crobis.toml porstress --corner C`) on the netlist (the detector alone; with VDC at
+1.5 V a device across the rails reads 1.5000 V):
 
 | corner, edge | rise: largest \|Vgs\|, \|Vgd\|, \|Vds\| | fall: largest | internal nodes, lowest .. highest |
 |---|---|---|---|
@@ -112,6 +178,10 @@ device across the rails reads 1.5000 V):
 | slow_cold, 30 ns | 1.5000, 1.5000, 1.5000 V | 1.5000, 1.5001 (MRP), 1.5000 V | -0.63 V (n4, fall) .. 1.4999 V |
 | fast_hot, 10 ns | 1.5000, 1.4994, 1.5000 V | 1.5000, 1.4994, 1.4998 V | -0.72 V (n5, fall) .. 1.4994 V |
 | fast_hot, 30 ns | 1.5000, 1.4994, 1.5000 V | 1.5000, 1.4994, 1.4998 V | -0.61 V (n4, fall) .. 1.4994 V |
+
+The same bench in Tcl (`signoff sim signoff/crobis.toml porstress --corner tt`, unchanged detector)
+prints oxide_10ns_v 1.5002 V (MRP), vds_10ns_v 1.5000 V, oxide_30ns_v 1.5001 V, vds_30ns_v 1.5000 V and
+internal nodes from -0.727 V (n5) to 1.4999 V, as above. slow_cold and fast_hot were not rerun with it.
 
 MRP's 1.5002 V is PGOOD (lagging VDC on the fall) against `gr` 13 mV below VSS; it is 0.2 mV over,
 about the solver's tolerance (reltol 1e-4 of 1.5 V). Below VSS: on the rises the PMOS stack's nodes
@@ -173,7 +243,7 @@ Device count went from 39 to 36 (MRT and two NMOS stack devices removed).
 
 ## What ran (second cut)
 
-The runs are copies of `bench/pgood.sp` on the netlisted schematic (`build/netlist/crobis_por.spice`),
+The runs are copies of the pgood deck of the time on the netlisted schematic (`build/netlist/crobis_por.spice`),
 in `build/hand/por2/mc/`:
 - at three corners: tt 27 C; ss 0 C with res/cap wcs; ff 70 C with res/cap bcs;
 - nominal, and with `mos_<corner>_mismatch` and `.option seed=1..30`.
@@ -221,6 +291,8 @@ Static trips of the second cut's netlisted block come from a DC sweep up then do
   signoff pgood, three corners). At DC it was only 38..54 mV (second cut), because `s` lags at nA currents: about +20 mV on the rise and -30..-65 mV on the
   fall. A VDC slower than the bench gets less hysteresis than the table shows. A larger static part
   (2 of 9) pushes the ss bench figure to the 150 mV edge.
+- **The release is late from settled levels below about 1 V** (row release_lag, R18): see
+  "Release from a settled level".
 - Not tested:
   - the 300-sample run;
   - sf/fs corners. The trip amplifies a Vthn-Vthp difference by about 1/(1 - a) = 7;
