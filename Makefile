@@ -12,6 +12,7 @@ NETDIR  := $(BUILD)/netlist
 XSCHEMRC := xschem/xschemrc
 LEAVES  := crobis_rect crobis_bank crobis_core crobis_lim crobis_por
 NETLISTS := $(LEAVES:%=$(NETDIR)/%.spice)
+DECKS   := $(BUILD)/bench/pgood.sp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH   ?= pce
@@ -21,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYDIR  := $(BUILD)/layout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist demo test tcltest signoff sim design layout layout-png crossings mismatch-vcr clean
+.PHONY: all netlist demo test tcltest signoff sim decks design layout layout-png crossings mismatch-vcr clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -48,6 +49,13 @@ $(LAYDIR)/crobis_core.gds: layout/crobis_core.tcl layout/crobis_rail.tcl
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png $(LAYDIR)/crobis_core.gds doc/crobis_core.png 900
 
+# Generated decks (the pgood waveform is computed, not typed).
+decks: $(DECKS)
+
+$(BUILD)/bench/pgood.sp: bench/pgood.tcl
+	@mkdir -p $(@D)
+	tclsh $< $@
+
 tcltest:
 	tclsh tests/all.tcl
 
@@ -56,26 +64,26 @@ test: netlist tcltest signoff
 	@echo "== signoff/pending (every row, cell and fault not met or not built yet) =="
 	@cat signoff/pending
 
-signoff: netlist layout
+signoff: netlist decks layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || exit 1; done
 
 # The typical-corner demo: PCE and VCR in both bands, through signoff's own benches.
-demo: netlist
+demo: netlist decks
 	signoff sim signoff/crobis.toml pce --corner tt
 	signoff sim signoff/crobis.toml vcr --corner tt
 
 # The design benches at one corner (CORNER=tt by default).
-design: netlist
+design: netlist decks
 	for b in rect bank lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
 
-sim: netlist
+sim: netlist decks
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's shortest bench at the corner crossings, and the bridge's mismatch at tt.
 CROSSINGS := ss_hot ff_cold ss_passive_bcs ff_passive_wcs sf fs
 stamp = echo "$(1), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem bench spice || echo ', with uncommitted changes')"
 
-crossings: netlist
+crossings: netlist decks
 	@mkdir -p results
 	{ $(call stamp,make crossings); \
 	  for c in $(CROSSINGS); do \
