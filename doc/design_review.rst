@@ -1,37 +1,167 @@
-Crobis: second review of the plan
-==================================
+Crobis design review
+====================
 
-Four cases found by reading the plan and the specification (the project's issue "Cases from a second
-review of the plan"). Each held for the plan as written; each is now a bench case and a row of
-signoff/crobis.toml. Status as of the run named in the README.
+One table holds every finding of the plan's reviews (R1 to R18), the four cases of the second review
+(C1 to C4) and each planted fault (F1, F2). Severity is high where a row of the specification fails or the
+macro does not start, medium where a budget or the judgement of a row is at stake, and low otherwise.
+Status names the run behind it: "CI" is the whole ``signoff run`` of the README's results table, and
+``signoff sim`` runs are named with their bench and corner.
 
-1. Limiter overshoot only tested from 0 V
------------------------------------------
-The clamp bench stepped 0 dBm on only from 0 V, where the feed-forward cap sees the whole rise. From a
-settled -12 dBm point (VDC about 0.94 V, shunt gate low) the cap lifts the gate too little and a nA gain
-stage is too slow. **Bench:** bench/clamp.tcl now runs three cases (from 0 V, from -12 dBm, from just
-below the onset) and takes vdc_max_v and oxide_v as the worst of them (row ``vdc_max``). **Status:** still
-open. The case is real: on the macro the limiter lets VDC reach about 1.7 V (signoff/pending).
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
 
-2. PGOOD never checked at the slope of a real cold start
---------------------------------------------------------
-Only the 10 ns and 100 us ramps were run; a -12 dBm start rises at a few mV/ns, where a lagging sense node
-asserts early. **Bench:** the pgood bench (bench/pgood.tcl) adds rising ramps of 100 ns, 300 ns, 1 us and 10 us to early_v;
-bench/start.tcl reports the time PGOOD is asserted below VDC = 0.52 V in the cold start (own row
-``pgood_start``, at most 0 ns; it is 0 also where VDC stays below the threshold and PGOOD rightly never
-asserts), and the VDC at its first assertion. **Status:** fixed for the detector (early_v equals the slow ramp's rise in every run).
-
-3. PGOOD reasserts early after a short dropout
-----------------------------------------------
-Internal nodes starved of current keep their 'good' state through a 120 ns dropout. **Bench:**
-the pgood bench (bench/pgood.tcl) adds decays from 0.9 V to 0.3 V and to 0.1 V, each followed at once by 10 ns and 100 ns
-rises, all inside early_v. **Status:** fixed (the detector's reset devices MRS and the held copy H).
-
-4. The steady-state test accepts a run that is still settling
--------------------------------------------------------------
-A 20-cycle window cannot see a bootstrap node that settles with a 1 us time constant. **Bench:**
-bench/pce.tcl compares two windows 3 us apart (at least three times the slowest bootstrap time constant,
-about 0.3 us); VDC must move < 0.1 % and each bootstrap node < 1 mV. A run not steady at the target
-level is run again for twice as long (at most to 24 us), and one still not steady fails the bench.
-**Status:** fixed; the first 5.2 us runs failed it (1.44 mV) and the runs became 6 us; at fast_hot the
-6 us runs failed it too (a bootstrap node 5.6 mV, doc/failures.md), hence the longer rerun.
+   * - ID
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+     - status
+   * - R1
+     - clamps tied to bare rails give no boost in a floating bridge, or overstress the PMOS
+     - high
+     - each clamp referenced to a threshold-tracking level (VBN, VBP) fed from the RF nodes
+     - bench/rect.sp against a plain cross-coupled copy (``make design``)
+     - fixed: 74.9 % against 48.9 % at 1.23 V peak, tt (rect bench, hand run of an earlier session)
+   * - R2
+     - boosted gates above the thin-oxide limit at 0 dBm
+     - high
+     - boost falls with swing (narrow long clamps); gate peak <= 1.5 V design
+     - clamp bench oxide_v, rows oxide and vds
+     - open: 3.3 V on the bank pump at 0 dBm, because the limiter does not hold VDC (R12)
+   * - R3
+     - the bridge crowbars through the coil with no RF and VDC held
+     - high
+     - rest path on every boosted gate (RN, RP); bank rail bleed
+     - idle bench i_rest_na, row rect_idle
+     - met (CI)
+   * - R4
+     - steady state watched VDC only
+     - medium
+     - bootstrap nodes in the steady-state test; each search step a fresh run
+     - bench/pce.tcl (windows 3 us apart)
+     - built; the 100 us slow_cold run (``pce-long``) is not built (pending)
+   * - R5
+     - a passive stack cannot make the limiter window
+     - high
+     - two stacks compared by their currents, gain stage
+     - bench/lim.sp, bench/lim_dc.sp, rows lim_onset and lim_0p5ma (30 samples, three corners)
+     - onset 1.02 to 1.06 V nominal; with mismatch lim_onset misses at fast_hot (pending)
+   * - R6
+     - the limiter cannot follow the 0 dBm step
+     - high
+     - feed-forward cap from VDC to the shunt gate
+     - clamp bench, row vdc_max
+     - open: 1.42 to 1.71 V (limiter's second design, pending)
+   * - R7
+     - band switch driven from VDC only: band 0 stalls on the 434 MHz tuning
+     - high
+     - switch gate from an RF-pumped rail VSW that leads VDC (bank's second design)
+     - bank bench, rows bank_q and bank_on at slow_cold; start bench
+     - fixed on the schematic: q_min 110.2, on_min 99.93 % at slow_cold (bank bench, signoff sim)
+   * - R8
+     - switch off-state bias between junction forward bias and oxide stress
+     - medium
+     - off: switch terminals at the RF common mode through RA/RBB (>= 1 Mohm); on: pulled to VSS
+     - clamp bench sw_min_v, row bank_junction
+     - open at 0 dBm (RF pins swing below VSS while the limiter does not hold VDC); RA is 1.00 Mohm at
+       slow_cold, just at its floor
+   * - R9
+     - a threshold-built PGOOD trip spreads beyond the row
+     - high
+     - trip from cancelling Vthn and Vthp terms
+     - pgood bench, rows pgood_rise and pgood_hyst, 30 samples at three corners
+     - met (CI)
+   * - R10
+     - PGOOD stays asserted as VDC collapses
+     - high
+     - release from a held copy of VDC with no bias current; 10 ns ramp and 100 ns decay in the bench
+     - pgood bench, rows pgood_early and release_lag
+     - pgood_early met; release_lag see R18
+   * - R11
+     - a stalled start passes t90; window edges bias PCE
+     - medium
+     - t90 against a warm run; whole-cycle windows with interpolated edges
+     - start bench final_match_pct, row final_match; tcltest case of a sine into an RC
+     - built; final_match met on the schematic with the bank's second design
+   * - R12
+     - a limiter loop biased at nA cannot follow the 0 dBm step
+     - high
+     - boost the loop's bias from the onset comparison itself (limiter's second design)
+     - clamp bench, lim bench on 2.5 V behind 7 kohm
+     - open (limiter's second design); also makes the fast_hot pce run settle slowly, which costs CI time
+   * - R13
+     - the limiter winds up and lets go at idle bias
+     - high
+     - pull-down strength follows the falling error; release and hold rows
+     - clamp bench release run, lim bench holds
+     - open (limiter's second design); pending find lim_stays_on
+   * - R14
+     - the start row passes a macro that never powers up
+     - high
+     - the warm run's final VDC must lie in the operating range
+     - start bench vdc_final_v, row vdc_final
+     - built; met at tt and slow_cold with the bank's second design (signoff sim, start)
+   * - R15
+     - a VSW rail clamped to VSS burns PCE
+     - medium
+     - the pump stops at a target from a stack-ratio detector and lets its feed float, with no path to VSS
+     - pce bench vsw_v; the rail's own current is not printed yet
+     - built; the rail's cost is seen only in pce_pct
+   * - R16
+     - band 1 starts on the band-0 tuning
+     - high
+     - selector latch on BAND against VDC, starting with the switch off
+     - start bench vswg_v, vswg_max_v in band 1
+     - fixed on the schematic: the switch gate stays below 0.2 V in band 1 (start bench, tt and slow_cold)
+   * - R17
+     - CI cannot fit 30 minutes once the core is extracted and the model exists
+     - medium
+     - short search runs and one long run at the landed level; idle bench's step follows the error; the
+       pgood deck's 200 ns max step
+     - CI's measured time and core-minutes (README)
+     - see the README; the fast_hot pce run still needs 12 us (R12)
+   * - R18
+     - PGOOD's release depends on the level VDC decays from
+     - high
+     - decays from settled 1.2, 0.9 and 0.7 V in the bench; the detector's release is not mended (a
+       level-true release needs a biased comparator that the idle budget does not leave room for)
+     - pgood bench lag12_v, lag09_v, lag07_v, row release_lag
+     - open: up to +0.30 V at slow_cold (pending)
+   * - C1
+     - limiter overshoot only tested from 0 V
+     - high
+     - the clamp bench steps 0 dBm on from 0 V, from settled -12 dBm and from just below the onset
+     - clamp bench, row vdc_max
+     - open (R12)
+   * - C2
+     - PGOOD never checked at the slope of a real cold start
+     - medium
+     - rising ramps of 100 ns to 10 us in the pgood bench; time PGOOD is asserted below 0.52 V in the cold
+       start
+     - pgood_early, row pgood_start
+     - met (CI)
+   * - C3
+     - PGOOD reasserts early after a short dropout
+     - medium
+     - dropouts to 0.3 and 0.1 V with 10 ns and 100 ns rises; the detector's reset devices
+     - pgood bench early_v
+     - met (CI)
+   * - C4
+     - the steady-state test accepts a run that is still settling
+     - medium
+     - two windows 3 us apart; a run not steady is run again twice as long, up to 24 us
+     - bench/pce.tcl
+     - fixed; fast_hot needs the 12 us run (R12)
+   * - F1
+     - planted: the selector's latch half MLP2 fed from VDC instead of VSW
+     - high
+     - tests/faults/bank_gate_on_vdc.patch, a [[fault]] of signoff/crobis.toml
+     - row bank_q (bank bench at slow_cold)
+     - caught on a patched copy: q_min 1.38, on_min 67.8 % (bank bench, signoff sim)
+   * - F2
+     - planted: a gate cap's bottom plate landed on the wrong channel track
+     - high
+     - tests/faults/cap_wrong_track.patch, a [[fault]] of signoff/core.toml
+     - LVS of signoff/core.toml
+     - caught (signoff run signoff/core.toml)
