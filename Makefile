@@ -80,16 +80,14 @@ sim: netlist decks
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's shortest bench at the corner crossings, and the bridge's mismatch at tt.
-CROSSINGS := ss_hot ff_cold ss_passive_bcs ff_passive_wcs sf fs
+CROSSINGS := ss_hot,ff_cold,ss_passive_bcs,ff_passive_wcs,sf,fs
 stamp = echo "$(1), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem bench spice || echo ', with uncommitted changes')"
 
 crossings: netlist decks
 	@mkdir -p results
 	{ $(call stamp,make crossings); \
-	  for c in $(CROSSINGS); do \
-	    signoff sim bench/crossings.toml vcr --corner $$c --at band=0,1 --out $(BUILD)/crossings/$$c/vcr && \
-	    signoff sim bench/crossings.toml bank lim_dc pgood --corner $$c --out $(BUILD)/crossings/$$c/blocks || exit 1; \
-	  done; \
+	  signoff sim bench/crossings.toml vcr --corner $(CROSSINGS) --at band=0,1 --out $(BUILD)/crossings/vcr; \
+	  signoff sim bench/crossings.toml bank lim_dc pgood --corner $(CROSSINGS) --out $(BUILD)/crossings/blocks; \
 	  signoff sim bench/crossings.toml start --corner fast_hot --at band=0,1 --at pav_dbm=-20 --out $(BUILD)/crossings/low_drive; \
 	} 2>&1 | tee results/crossings.txt
 
