@@ -63,6 +63,13 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   A1 down with VSW afterwards. The two diodes MK1/MK2 to VDC do not bound this case (VDC is already near
   1 V). In the -12 dBm cold starts of the start bench the rail peaks at 1.44 V (tt) and 1.33 V (slow_cold),
   and in the bank bench at slow_cold it sits at 1.18 to 1.24 V for VDC above 0.8 V, below the 1.46 V trip.
+- **The rail cycles between 0.9 and 1.6 V at the PCE point (open).** pce bench, tt, band 0, at the
+  target level (step 2, 6 us): VSW 1.62 V at 0.5 us, 0.91 V at 4 us, 1.59 V at 5 us, while VDC moves
+  0.3 to 0.4 % between the windows, so the search called the run not steady and ran it again for 12 us
+  (band 1 the same, 0.42 %). Cause: the detector's memory (CA carries A1 down with VSW, so X stays high
+  far below the trip) and its slowness against the pump make a relaxation cycle of about 4.5 us instead
+  of a regulated rail. A next cut needs a detector without that memory (no bootstrap of A1, or one that
+  is reset when EN is low) and a pump slowed to the detector's speed.
 - **Tuning moved with the new rail.** With the switch at 20 um and CS 9.44 um (small-signal delta C
   unchanged) the band-1 tank C rose by 18 fF (ideal 1.1 V peak drive, VDC held at 0.9 V, tt: 340.7 against
   322.7 fF), because the old pump caps and the new switch load the pins differently at large signal. Fix:

@@ -59,10 +59,18 @@ Tank capacitance seen between the pins (ideal 1.1 V peak drive, VDC held at 0.9 
 the pin current over 40 cycles after 3 us, a hand run): 373.5 fF in band 0 and 322.3 fF in band 1,
 against 374.5 and 322.7 fF for the first design, so the tuning and the band step are kept.
 
+RA alone (0.15/40, gate at the detector's trip, source 0.45 V, 10 mV across, .op, hand run) is 1.00 Mohm
+at ss 0 C (gate 1.46 V), 1.16 Mohm at tt (1.40 V) and 1.80 Mohm at ff 70 C (1.23 V), so the off-state bias
+path of R8 is just at its 1 Mohm floor at the slow corner.
+
 The planted fault `tests/faults/bank_gate_on_vdc.patch` (MLP2's source on VDC) gives q_min 1.38 and
 on_min 67.8 % at slow_cold, from the same bank command on a patched copy.
 
 ## Limits of this design
+
+- The rail does not settle at the PCE point: in the pce bench at tt it cycles between about 0.9 and
+  1.6 V with a period of about 4.5 us, and VDC moves 0.3 to 0.4 % with it (docs/failures.md,
+  crobis_bank). The stop works as a slow relaxation, not as a regulator.
 
 - The rail is not bounded in a fast start. With an ideal 1.3 V peak source stepped on from 0 V at tt,
   VSW reached 1.91 V for about 300 ns, then the pump stayed off for more than 2 us. The detector runs on
