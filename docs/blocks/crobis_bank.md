@@ -69,7 +69,7 @@ on_min 67.8 % at slow_cold, from the same bank command on a patched copy.
 ## Limits of this design
 
 - The rail does not settle at the PCE point: in the pce bench at tt it cycles between about 0.9 and
-  1.6 V with a period of about 4.5 us, and VDC moves 0.3 to 0.4 % with it (docs/failures.md,
+  1.6 V with a period of about 4.5 us, and VDC moves 0.3 to 0.4 % with it (Design failures,
   crobis_bank). The stop works as a slow relaxation, not as a regulator.
 
 - The rail is not bounded in a fast start. With an ideal 1.3 V peak source stepped on from 0 V at tt,
