@@ -5,7 +5,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 *   i_b1, i_b2 = the currents of CS1 and CS2 into the switch nodes SWA, SWB: C_S d/dt of each cap's voltage;
 *   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
 *   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
-* C_S only scales both powers, so Q does not depend on it (176.0 fF, cap_cmim 10.78 x 10.78 um at cap_typ).
+* C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
 * Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X; and q_min, the
 * lowest Q among the peaks whose VDC is at least 0.5 V (0 if none is: an empty set never passes).
 * An open switch also shows a high Q (C_S in series with the switch's junctions is nearly lossless), so
@@ -16,7 +16,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include build/netlist/crobis_core.spice
-.param band=0 vp=1.05 cs=176.0f
+.param band=0 vp=1.05 cs=131.2f
 .param f='band ? 434e6 : 402e6'
 VP SP CM sin(0 {vp/2} {f})
 VN CM RFN sin(0 {vp/2} {f})
@@ -27,47 +27,155 @@ xcore RFP RFN BAND VDC 0 crobis_core
 RL VDC 0 20k
 CL VDC 0 1p
 .control
-let cs_f = 176.0e-15
+let cs_f = 131.2e-15
 * q_min and whether any peak counted: shell variables, since each run makes a new plot
 set qmin = 0
 set onmin = 0
 set nq = 0
-set sfx = ( a b c d e )
-let k = 0
-foreach peak 0.55 0.80 1.05 1.30 1.60
-  let k = k + 1
-  set x = $sfx[$&k]
-  alterparam vp = $peak
-  reset
-  tran 24p 3u 0 24p
-  let t1 = 3u
-  let t0 = 3u - 40/402e6
-  let ib1 = cs_f*deriv(v(rfp) - v(xcore.xbank.swa))
-  let ib2 = cs_f*deriv(v(rfn) - v(xcore.xbank.swb))
-  let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
-  let vb2 = (v(rfp) - v(rfn))^2
-  let ib2s = ib1^2
-  meas tran vdc_v_{$x} avg v(vdc) from=$&t0 to=$&t1
-  meas tran vsw_v_{$x} avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
-  meas tran ploss avg pw from=$&t0 to=$&t1
-  meas tran vms avg vb2 from=$&t0 to=$&t1
-  meas tran ims avg ib2s from=$&t0 to=$&t1
-  let sapp = sqrt(vms*ims)
-  let q = sqrt(sapp^2 - ploss^2)/ploss
-  let on = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
-  let vdc_now = vdc_v_{$x}
-  let q_{$x} = q
-  let on_{$x} = on
-  print q_{$x} on_{$x}
-  if vdc_now >= 0.5
-    if ($nq = 0) | (q < $qmin)
-      set qmin = "$&q"
-    end
-    if ($nq = 0) | (on < $onmin)
-      set onmin = "$&on"
-    end
-    set nq = 1
+* peak 0.55 V
+alterparam vp = 0.55
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_a avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_a avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_a = sqrt(sapp^2 - ploss^2)/ploss
+let on_a = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_a on_a
+if vdc_v_a >= 0.5
+  if ($nq = 0) | (q_a < $qmin)
+    set qmin = "$&q_a"
   end
+  if ($nq = 0) | (on_a < $onmin)
+    set onmin = "$&on_a"
+  end
+  set nq = 1
+end
+* peak 0.80 V
+alterparam vp = 0.80
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_b avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_b avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_b = sqrt(sapp^2 - ploss^2)/ploss
+let on_b = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_b on_b
+if vdc_v_b >= 0.5
+  if ($nq = 0) | (q_b < $qmin)
+    set qmin = "$&q_b"
+  end
+  if ($nq = 0) | (on_b < $onmin)
+    set onmin = "$&on_b"
+  end
+  set nq = 1
+end
+* peak 1.05 V
+alterparam vp = 1.05
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_c avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_c avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_c = sqrt(sapp^2 - ploss^2)/ploss
+let on_c = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_c on_c
+if vdc_v_c >= 0.5
+  if ($nq = 0) | (q_c < $qmin)
+    set qmin = "$&q_c"
+  end
+  if ($nq = 0) | (on_c < $onmin)
+    set onmin = "$&on_c"
+  end
+  set nq = 1
+end
+* peak 1.30 V
+alterparam vp = 1.30
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_d avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_d avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_d = sqrt(sapp^2 - ploss^2)/ploss
+let on_d = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_d on_d
+if vdc_v_d >= 0.5
+  if ($nq = 0) | (q_d < $qmin)
+    set qmin = "$&q_d"
+  end
+  if ($nq = 0) | (on_d < $onmin)
+    set onmin = "$&on_d"
+  end
+  set nq = 1
+end
+* peak 1.60 V
+alterparam vp = 1.60
+reset
+tran 24p 3u 0 24p
+let t1 = 3u
+let t0 = 3u - 40/402e6
+let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
+let vb2 = (v(rfp) - v(rfn))^2
+let ib2s = ib1^2
+meas tran vdc_v_e avg v(vdc) from=$&t0 to=$&t1
+meas tran vsw_v_e avg v(xcore.xbank.vsw) from=$&t0 to=$&t1
+meas tran ploss avg pw from=$&t0 to=$&t1
+meas tran vms avg vb2 from=$&t0 to=$&t1
+meas tran ims avg ib2s from=$&t0 to=$&t1
+let sapp = sqrt(vms*ims)
+let q_e = sqrt(sapp^2 - ploss^2)/ploss
+let on_e = 100*sqrt(ims)/(sqrt(vms)*2*pi*402e6*cs_f/2)
+print q_e on_e
+if vdc_v_e >= 0.5
+  if ($nq = 0) | (q_e < $qmin)
+    set qmin = "$&q_e"
+  end
+  if ($nq = 0) | (on_e < $onmin)
+    set onmin = "$&on_e"
+  end
+  set nq = 1
 end
 let q_min = $qmin
 let on_min = $onmin

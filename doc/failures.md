@@ -153,6 +153,12 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   both then ran clean, as they did at 500 ns.
 
 ## crobis_core layout
+- **The extracted core detunes the tank.** signoff sim of the pce bench at tt with crobis_core's layout key
+  (not committed): the search needed 0.252 V (band 0) and 0.301 V (band 1) of source for -12 dBm into the
+  pins, a loss of 4.04 and 5.72 dB against 2.23 and 2.49 dB on the schematic (row loss, 3 dB), while PCE
+  rose to 72.5 and 73.4 %. Cause: the layout's wiring capacitance on the RF nodes adds to the fixed bank
+  caps, and the band step shrinks as a share of the larger tank. Fix (open): retune CF and CS against the
+  extracted tank, then give crobis_core its layout key.
 Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout deck), `--only lvs` and
 `--only spec` on the GDS from `make layout`.
 - **84 via enclosure errors (V1.c1, M2.c1, V2.c1, M3.c1).** Cause: Magic's smallest via area (0.26 um)
@@ -179,6 +185,15 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   The margin stays small; the remaining gate-node load is mostly to VSS (4.2 to 4.5 fF) and VDC.
 
 ## Benches and tools
+- **The search runs cost as much as the final run.** Each search step was a 6 us run at T/100 (about 45 s
+  of ngspice a microsecond on the whole macro), three to four a corner and band. P_in settles within
+  0.01 dB by 1.5 us, so the search now runs 1.5 us steps and only the last run is long (tt: 9 us in all
+  against 18 to 24 us). At fast_hot the limiter winds up in the start and lets go over about 3 us, so the
+  short runs read P_in 0.07 to 0.19 dB off the long run's, and the 6 us run is not steady; there the
+  bench moves the level and doubles the run in one step (open until the limiter's second design).
+- **The idle bench forced a 0.1 ns step for 20 us.** Cause: a tstep of 0.1 ns sets ngspice's largest step.
+  Fix: tstep 5 ns, so the step follows the truncation error once RF is off: the same figures to four
+  digits at tt (155 s against about 300 s a run).
 - **Symbol pins off by half a grid.** The hand-written symbols put pin boxes at y + 0.5, so xschem left the
   instances on nets net1..net9. Fix: boxes centred on the pin lines.
 - **xschem exited 10** where a schematic's port label (ipin) differed from the symbol's direction (inout).

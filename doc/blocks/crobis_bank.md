@@ -1,4 +1,9 @@
-# crobis_bank: band bank, switch-gate rail and BAND selector (second design)
+# crobis_bank: band bank, switch-gate rail and BAND selector (second design, not adopted)
+
+The product keeps the bank's first design (xschem/crobis_bank.sch), whose rail is only 1.1 to 1.3 x VDC.
+The second design below meets rows bank_q, bank_on and final_match at slow_cold, but its rail runs a
+relaxation cycle of about 4.5 us at the PCE point, so VDC never meets the pce bench's steady-state test.
+Its schematic was kept out of the product until that cycle is mended. The figures below were made on it.
 
 Ports `RFP RFN BAND VDC VSS`. Schematic `xschem/crobis_bank.sch` (38 kit devices, the reason for each
 size beside it), symbol `xschem/crobis_bank.sym`, design bench `bench/bank.sp`. The bank sets the tank
