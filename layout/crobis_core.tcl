@@ -141,17 +141,23 @@ proc geometry {def} {
 }
 
 set devices {}
-proc device {name type x y args} {
-    global devices
-    box 0um 0um 0um 0um
-    set params [concat {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0} $args]
-    magic::gencell sg13g2::$type ${name}_g {*}$params
+# a generated cell (gencell's own instance) placed again as NAME at x y
+proc place {name x y} {
     set def [instance list celldef ${name}_g]
     select cell ${name}_g
     delete
     getcell $def child 0 0 parent [sn $x]um [sn $y]um
     identify $name
     select clear
+    return $def
+}
+
+proc device {name type x y args} {
+    global devices
+    box 0um 0um 0um 0um
+    set params [concat {topc 1 botc 0 viasrc 0 viadrn 0 viagate 0} $args]
+    magic::gencell sg13g2::$type ${name}_g {*}$params
+    set def [place $name $x $y]
     set devices [dict set devices $name [list $def $x $y]]
     return $def
 }
@@ -159,12 +165,7 @@ proc device {name type x y args} {
 proc cap {name side x y} {
     box 0um 0um 0um 0um
     magic::gencell sg13g2::cap_cmim ${name}_g w $side l $side
-    set def [instance list celldef ${name}_g]
-    select cell ${name}_g
-    delete
-    getcell $def child 0 0 parent [sn $x]um [sn $y]um
-    identify $name
-    select clear
+    place $name $x $y
 }
 
 # strip i of a placed device, as metal1 (x1 y1 x2 y2)
