@@ -80,21 +80,22 @@ sim: netlist decks
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's shortest bench at the corner crossings, and the bridge's mismatch at tt.
+SIMFLAGS ?=
 CROSSINGS := ss_hot,ff_cold,ss_passive_bcs,ff_passive_wcs,sf,fs
 stamp = echo "$(1), $$(date -u '+%Y-%m-%d %H:%M UTC'), commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- xschem bench spice || echo ', with uncommitted changes')"
 
 crossings: netlist decks
 	@mkdir -p results
 	{ $(call stamp,make crossings); \
-	  signoff sim bench/crossings.toml vcr --corner $(CROSSINGS) --at band=0,1 --out $(BUILD)/crossings/vcr; \
-	  signoff sim bench/crossings.toml bank lim_dc pgood --corner $(CROSSINGS) --out $(BUILD)/crossings/blocks; \
-	  signoff sim bench/crossings.toml start --corner fast_hot --at band=0,1 --at pav_dbm=-20 --out $(BUILD)/crossings/low_drive; \
+	  signoff sim $(SIMFLAGS) bench/crossings.toml vcr --corner $(CROSSINGS) --at band=0,1 --out $(BUILD)/crossings/vcr; \
+	  signoff sim $(SIMFLAGS) bench/crossings.toml bank lim_dc pgood --corner $(CROSSINGS) --out $(BUILD)/crossings/blocks; \
+	  signoff sim $(SIMFLAGS) bench/crossings.toml start --corner fast_hot --at band=0,1 --at pav_dbm=-20 --out $(BUILD)/crossings/low_drive; \
 	} 2>&1 | tee results/crossings.txt
 
 mismatch-vcr: netlist
 	@mkdir -p results
 	{ $(call stamp,make mismatch-vcr); \
-	  signoff sim bench/mismatch.toml vcr --corner tt --out $(BUILD)/mismatch; \
+	  signoff sim $(SIMFLAGS) bench/mismatch.toml vcr --corner tt --out $(BUILD)/mismatch; \
 	} 2>&1 | tee results/mismatch_vcr.txt
 
 clean:
