@@ -12,7 +12,7 @@ supply pin: the RF drive is its supply.
           | C_fix + C_sw   | bootstrapped bridge      +--- VDC ---+--- shunt ---+--- detector --- PGOOD
           | NMOS switch    | 4 x (cap_cmim + clamp)   |   C_out    | two stacks  | held-copy release
   RFN ----+--------+-------+--------------------------+            |             |
-  BAND --[selector, rail pumped from RF]-- SW   (crobis_core = bank + rect: the block to be drawn)
+  BAND --[selector, rail pumped from RF]-- SW   (crobis_core = bank + rect: drawn, 131.1 x 94.0 um)
   VSS  ------------------------------------------------------------------- substrate, ground
 ```
 
@@ -20,28 +20,38 @@ Ports (`spice/crobis.spice`, `.subckt crobis RFP RFN BAND VDC PGOOD VSS`): RFP/R
 BAND static, tied to VSS (402 MHz) or VDC (434 MHz); VDC the rectified rail, 0.5 to 1.2 V, for a load of
 20 kohm || 1 pF; PGOOD swings VSS to VDC; VSS ground and substrate.
 
+![crobis_core layout](doc/crobis_core.png)
+
+crobis_core (the bridge and the band bank) is drawn in Magic by `layout/crobis_core.tcl` (`make layout`;
+doc/blocks/crobis_core_layout.md). It measures 131.1 x 94.0 um (12,324 um²) and passes
+`signoff run signoff/core.toml` (DRC in the kit's KLayout deck, LVS, capacitance-only extraction, and
+VCR of the extracted core alone, 75.97 % at tt). The whole macro's rows are still judged on the
+schematic with estimated wire loads: with the extracted core the tank is detuned and the loss row fails
+(signoff/pending, core_layout).
+
 ## Results
 
-The table below was written by `tools/results_table` from the folder of one whole run,
-`signoff run signoff/crobis.toml` (all three corners, both bands, 30 mismatch samples on the PGOOD rows),
-of 2026-12-23, and CI's run on a clean clone of commit 62cf68a gave the same table: schematic leaves with estimated wire loads, no extracted layout yet. "tt band 0/1" give the
-typical corner's value (the range over the 30 samples where the row takes them); "worst" is the value that
-signoff judged, and where. Rows marked missed are in signoff/pending with their reasons; so the verdict is
-SIGNOFF OPEN at best, never PASS, until every row is met and every part is built.
+The table was written by `tools/results_table` from the folder of CI's run (`.ci/run` on a clean clone of
+commit b69ea6a, empty HOME, 2026-12-23): `signoff run signoff/crobis.toml` at tt, slow_cold and fast_hot
+in both bands, with 30 mismatch samples on the PGOOD and limiter-onset rows. Every whole-macro figure
+is from the schematic leaves with estimated wire loads. "tt band 0/1" gives the typical corner's value
+(the range over the samples where the row takes them), and "worst" is the value that signoff judged, and
+where. Rows marked missed are in signoff/pending with their reasons, so the verdict is SIGNOFF OPEN at
+best until every row is met and every part is built.
 
 | row | bench figure: what | limit | tt band 0 | tt band 1 | worst (where) | status |
 |---|---|---|---|---|---|---|
-| pce_typ | pce.pce_pct | at least 60 % | 70.72 | 72.26 | 70.717 % (tt band=0) | met on the schematic |
-| pce | pce.pce_pct | at least 45 % | 70.72 | 72.26 | 62.897 % (fast_hot band=0) | met on the schematic |
-| pce_stretch | pce.pce_pct | at least 60 % | 70.72 | 72.26 | 62.897 % (fast_hot band=0) | met on the schematic (stretch) |
+| pce_typ | pce.pce_pct | at least 60 % | 70.71 | 72.19 | 70.713 % (tt band=0) | met on the schematic |
+| pce | pce.pce_pct | at least 45 % | 70.71 | 72.19 | 62.916 % (fast_hot band=0) | met on the schematic |
+| pce_stretch | pce.pce_pct | at least 60 % | 70.71 | 72.19 | 62.916 % (fast_hot band=0) | met on the schematic (stretch) |
 | vcr_typ | vcr.vcr_pct | at least 75 % | 77.15 | 77.12 | 77.121 % (tt band=1) | met on the schematic |
 | vcr | vcr.vcr_pct | at least 65 % | 77.15 | 77.12 | 74.097 % (slow_cold band=0) | met on the schematic |
-| loss | pce.loss_db | at most 3 dB | 2.229 | 2.492 | 2.4915 dB (tt band=1) | met on the schematic |
+| loss | pce.loss_db | at most 3 dB | 2.23 | 2.494 | 2.4936 dB (tt band=1) | met on the schematic |
 | start | start.t90_ns | at most 1000 ns | 603.4 | 227.2 | 603.39 ns (tt band=0) | met on the schematic |
-| pgood_rise | pgood.rise_v | at least 0.52, at most 0.72 V | 0.6127 .. 0.6349 | 0.6127 .. 0.6349 | 0.67673 V (fast_hot band=0 sample 26) | met on the schematic |
-| pgood_hyst | pgood.hyst_v | at least 0.05 V | 0.09009 .. 0.09897 | 0.09009 .. 0.09897 | 0.081947 V (fast_hot band=0 sample 1) | met on the schematic |
+| pgood_rise | pgood.rise_v | at least 0.52, at most 0.72 V | 0.612 .. 0.6345 | 0.612 .. 0.6345 | 0.67656 V (fast_hot band=0 sample 26) | met on the schematic |
+| pgood_hyst | pgood.hyst_v | at least 0.05 V | 0.08975 .. 0.09879 | 0.0892 .. 0.09879 | 0.081557 V (fast_hot band=1 sample 1) | met on the schematic |
 | vdc_max | clamp.vdc_max_v | at most 1.25 V | 1.65 | 1.621 | 1.7074 V (slow_cold band=0) | missed on the schematic |
-| pgood_early | pgood.early_v | at least 0.52 V | 0.6129 .. 0.635 | 0.6129 .. 0.635 | 0.60026 V (fast_hot band=1 sample 22) | met on the schematic |
+| pgood_early | pgood.early_v | at least 0.52 V | 0.6121 .. 0.6345 | 0.6121 .. 0.6347 | 0.59974 V (fast_hot band=1 sample 22) | met on the schematic |
 | idle | idle.i_lim_por_na | at most 400 nA | 281.8 | 281.8 | 281.83 nA (tt band=0) | met on the schematic |
 | model_pce | model.pce_err_pp | at most 5 pp | - | - |  | not measured |
 | range | model.range_db | at least 12 dB | - | - |  | not measured (stretch) |
@@ -51,42 +61,69 @@ SIGNOFF OPEN at best, never PASS, until every row is met and every part is built
 | pgood_rf | clamp.pgood_vdc_v: VDC at PGOOD's first assertion with real RF at 0 dBm | at least 0.52 V | 1.522 | 1.476 | 1.2757 V (fast_hot band=1) | met on the schematic |
 | pgood_start | start.pgood_early_ns: time PGOOD is asserted below VDC = 0.52 V in the -12 dBm cold start, 0 where it never asserts (second review, case 2) | at most 0 ns | 0 | 0 | 0 ns (tt band=0) | met on the schematic |
 | final_match | start.final_match_pct: the cold start's final VDC against the warm run's (R11) | at most 2 % | 0.1425 | 0.1399 | 18.308 % (slow_cold band=0) | missed on the schematic |
-| release_lag | pgood.release_lag_v: PGOOD's release in a 100 ns decay, below the slow ramp's fall threshold (R10) | at most 0.05 V | -0.1681 .. -0.1362 | -0.1681 .. -0.1362 | -0.053701 V (fast_hot band=0 sample 26) | met on the schematic |
+| vdc_final | start.vdc_final_v: the warm run's final VDC at -12 dBm available, inside the operating range, so that the start row cannot pass a macro that never powers up (R14) | at least 0.5 V | 0.7334 | 0.7333 | 0.43623 V (slow_cold band=0) | missed on the schematic |
+| release_lag | pgood.release_lag_v: PGOOD's release below the slow ramp's fall threshold, the worst of 100 ns decays from settled 1.2, 0.9 and 0.7 V (R10, R18) | at most 0.05 V | 0.2336 .. 0.2596 | 0.2333 .. 0.2598 | 0.29915 V (slow_cold band=0 sample 2) | missed on the schematic |
 | rect_idle | idle.i_rest_na: the whole macro less limiter and detector at VDC = 1.0 V, after 2 us of -12 dBm then RF off (R3) | at most 50 nA | 26.15 | 26.02 | 26.151 nA (tt band=0) | met on the schematic |
 | bank_q | bank.q_min: Q of the switched bank branch (band 0, switch on) from VDC = 0.5 V up (R7) | at least 100 | - | - | 1.0214 (slow_cold) | missed on the schematic |
 | bank_on | bank.on_min: branch current against a closed switch's from VDC = 0.5 V up, so that bank_q is judged with the switch in (R7) | at least 95 % | - | - | 41.43 % (slow_cold) | missed on the schematic |
+| lim_onset | lim_dc.onset_v: VDC at which the limiter draws 1 uA (DC), over corners and mismatch: the onset stays above the operating range's PCE point | at least 0.95 V | 0.986 .. 1.161 | - | 0.92857 V (fast_hot sample 12) | missed on the schematic |
+| lim_0p5ma | lim_dc.v_0p5ma_v: VDC at which the limiter sinks 0.5 mA (DC), over corners and mismatch (R5) | at most 1.2 V | 0.9861 .. 1.161 | - | 1.1607 V (tt sample 25) | met on the schematic |
+
+The drawn core's own configuration, `signoff run signoff/core.toml` in the same CI run, passed: zero
+DRC errors, an LVS match, and core_vcr 75.97 % (band 0) and 75.99 % (band 1) at tt on the extracted core.
 
 ## Set-up
 
     make          # netlist the leaves (xschem) and run the typical-corner demo: PCE and VCR in both bands
-    make test     # what CI runs: netlists, tcltest cases, `signoff run` on each configuration, signoff/pending
+    make test     # what CI runs: netlists, decks, layout, tcltest cases, `signoff run` on each configuration, signoff/pending
 
-`make sim BENCH=pce CORNER=tt` runs one bench at one corner; `make design` runs the design benches.
+`make sim BENCH=pce CORNER=tt` runs one bench at one corner; `make design` runs the design benches;
+`make layout` draws the core into build/layout/ and `make layout-png` redraws doc/crobis_core.png.
+Outside CI, `make crossings` runs each block's shortest bench at the corner crossings (results/crossings.txt,
+doc/corners.md) and `make mismatch-vcr` the vcr bench with 10 samples at tt (results/mismatch_vcr.txt);
+`SIMFLAGS="-j 4"` limits their cores.
 
-The project needs the machine's tools: ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT, xschem, tclsh, and
-**signoff**, the sign-off command that judges every row of the specification (`signoff help`). Its last line
-is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed is
-listed in signoff/pending, which CI prints.
+The project needs the machine's tools: ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT, xschem, Magic,
+tclsh, and **signoff**, the sign-off command that judges every row of the specification (`signoff help`).
+Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending, which CI prints.
 
-## Layout of the repository
+## CI time
+
+CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of
+commit b69ea6a with an empty HOME it took about 32.5 min on this machine's 8 cores (a 2-core layout job
+ran beside it for its first 10 minutes): 2 min for netlists, layout and signoff/core.toml, and 30.2 min
+for `signoff run signoff/crobis.toml`. Its runs added up to 230 core-minutes (`tools/bench_minutes` on
+the run's folder):
+
+| bench | runs | core-minutes | longest run, min |
+|---|---|---|---|
+| pce | 6 | 90.8 | 24.1 |
+| clamp | 6 | 43.2 | 7.5 |
+| start | 6 | 36.7 | 6.5 |
+| vcr | 6 | 25.8 | 5.5 |
+| pgood | 180 | 22.4 | 0.2 |
+| bank | 1 | 5.6 | 5.6 |
+| idle | 2 | 4.7 | 2.4 |
+| lim_dc | 90 | 0.6 | 0.0 |
+| all | 297 | 229.8 | |
+
+Both figures are over CI's aims of 30 min and 200 core-minutes (pending row ci_time). The pce bench
+lands its source level with 1.5 us search runs and makes one long run at that level. At fast_hot the
+limiter winds up in the start (R12), so the long run is not steady after 6 us and runs again for 12 us
+(24 min, the longest single run).
+
+## Repository
 
 | folder | what |
 |---|---|
 | xschem/ | leaf schematics and symbols: crobis_rect, crobis_bank, crobis_core, crobis_lim, crobis_por |
 | spice/ | top level crobis.spice, estimated wire loads |
-| bench/ | ngspice decks (vcr, idle, lim, rect, bank), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress), the link |
-| meas/ | the Tcl that measures power, PCE and VCR from raw files (docs/meas.md) |
-| tests/ | tcltest cases of meas/, and the decks in tests/cases/ that write their raw files |
-| signoff/ | crobis.toml, the locked limits crobis.limits.toml, and pending |
-| docs/ | block notes (docs/blocks/), failures.md, review.md, conventions.md, meas.md |
-| doc/ | design_review.rst (second review of the plan) |
-| tools/ | handsim (one deck by hand with the kit's models), results_table (the table above, from a run's folder) |
-
-CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of commit 62cf68a with an empty HOME,
-`.ci/run` took 1960 s (32.7 min) on this machine's 8 cores and ended SIGNOFF OPEN, with 14 of 22 rows met
-and every failure on the pending list. Nearly all of it is the signoff run (1957 s): the pce search
-(fast_hot needs a doubled run for steadiness: about 20 min a band), the 180 pgood runs (30 samples x 3
-corners x 2 bands, about 20 s each at that commit), then clamp, start, idle and the bank bench;
-netlisting and the tcltest cases take seconds. That is over CI's aim of 30 min (pending row ci_time).
-The pgood deck is now written by bench/pgood.tcl (`make decks`) and takes about 6 s a run (a corner of
-60 runs in 177 to 192 s on two cores); CI has not been rerun since.
+| layout/ | crobis_core.tcl (Magic) and crobis_rail.tcl (the bank's rail and selector) |
+| bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress), the link, the crossings and mismatch configurations |
+| meas/ | the Tcl that measures power, PCE and VCR from raw files (doc/meas.md) |
+| tests/ | tcltest cases of meas/, the decks in tests/cases/ that write their raw files, planted faults in tests/faults/ |
+| signoff/ | crobis.toml, core.toml, the locked limits crobis.limits.toml, and pending |
+| doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, the layout picture |
+| results/ | recorded runs outside CI (crossings) |
+| tools/ | handsim (one deck by hand), results_table (the table above), bench_minutes (core-minutes of a run), layout_png |
