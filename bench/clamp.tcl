@@ -1,10 +1,3 @@
-# Crobis clamp bench (a command bench): overvoltage and thin-oxide stress at 0 dBm available.
-# Definitions (architecture, Overvoltage): 0 dBm available stepped on from 0 V; VDC max over the whole
-# run, overshoot included; the same run gives thin-oxide stress and the VDC at which PGOOD first asserts
-# with real RF. A second review (case 1) adds steps to 0 dBm from the settled -12 dBm point and from just
-# below the limiter's onset, where the feed-forward cap helps least; every figure is the worst of the runs.
-# Prints vdc_max_v, oxide_v (largest |Vgs|, |Vgd|, |Vgb| of every sg13_lv device), vds_max_v,
-# pgood_vdc_v (run from 0 V), sw_min_v (lowest band-switch terminal: junction forward bias, R8).
 set here [file dirname [info script]]
 source [file join $here lib.tcl]
 source [file join $here .. meas meas.tcl]

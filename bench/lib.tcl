@@ -1,15 +1,10 @@
-# Crobis bench library: what the command benches (pce, start, clamp, model) share.
-# A command bench runs once for each corner and sample. signoff gives it SIGNOFF_HEADER (models,
-# temperature, seed), SIGNOFF_NETLIST (the cells), SIGNOFF_DIR (its run folder) and SIGNOFF_BAND; run by
-# hand (tclsh bench/pce.tcl), it takes the typical corner, build/netlist and build/hand/BENCH.
-# Each ngspice run is one thread (signoff's .spiceinit, or tools/handsim's settings by hand).
-
 namespace eval ::crobis::bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable cfg [dict create]
 }
 
-# The set-up of this run: folder, header, netlist, band, frequency.
+# The set-up of this run: folder, header, netlist, band, frequency. Run by hand (tclsh bench/pce.tcl), a
+# command bench takes the typical corner, build/netlist and build/hand/BENCH.
 proc ::crobis::bench::setup {name} {
     variable root
     variable cfg

@@ -1,15 +1,3 @@
-# Crobis start bench (a command bench): cold start at -12 dBm available.
-# Definitions (architecture): every node at 0 V, source on at t = 0 at -12 dBm available (vs = 0.159 V);
-# t90 = the first time VDC reaches 90 % of the final VDC of a warm run (same source, corner and band,
-# started at VDC = 1.0 V and settled), so a start that stalls low never reaches it and fails (R7, R11).
-# Prints t90_ns, final_match_pct (cold run's final VDC against the warm run's, R11), vdc_final_v, and
-# for PGOOD in the cold start (second review, case 2: a -12 dBm start rises at a few mV/ns):
-# pgood_early_ns, the time PGOOD is asserted while VDC is at least 0.2 V but below 0.52 V (the lowest
-# threshold the specification allows), which is 0 also where PGOOD never asserts because VDC stays
-# below the detector's threshold; and pgood_vdc_v, VDC at PGOOD's first assertion, where it asserts.
-# The bank's switch gate and rail are saved from the cold run: vswg_v is the switch gate's mean over its
-# last 40 cycles and vswg_max_v its peak, so band 1 shows the gate held at VSS from t = 0 (R16);
-# vsw_max_v is the rail's peak.
 set here [file dirname [info script]]
 source [file join $here lib.tcl]
 source [file join $here .. meas meas.tcl]
