@@ -16,6 +16,11 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **A 5.2 us PCE run was not steady.** A bootstrap node (GP1) still moved 1.44 mV between windows 3 us
   apart (limit 1 mV), time constant about 0.35 us. Fix: 6 us runs (windows end at 3 and 6 us).
 
+- **VCR 55.5 % at the sf crossing (open).** make crossings, vcr bench, sf at 27 C, both bands: VDC 0.555 V
+  at 1.00 V peak, against 76.9 % at fs and 73.5 % at ss with bcs passives (the row asks 65 % at every
+  corner). Cause not yet found; the clamp references VBN and VBP track NMOS and PMOS thresholds apart,
+  and sf is the one crossing that pulls them in opposite directions. Listed in signoff/pending.
+
 ## crobis_bank
 - **Cold start stalled near 0.45 V for about 1 us in band 0 (review R7).** Core alone, -12 dBm available:
   VDC 0.49 V at 200 ns, 0.45 V until 800 ns, 90 % only after 1.2 us. Cause: the switch-gate rail VSW
