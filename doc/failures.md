@@ -18,8 +18,8 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 
 - **VCR 55.5 % at the sf crossing (open).** make crossings, vcr bench, sf at 27 C, both bands: VDC 0.555 V
   at 1.00 V peak, against 76.9 % at fs and 73.5 % at ss with bcs passives (the row asks 65 % at every
-  corner). Cause not yet found; the clamp references VBN and VBP track NMOS and PMOS thresholds apart,
-  and sf is the one crossing that pulls them in opposite directions. Listed in signoff/pending.
+  corner). Cause: not the bridge but the limiter, whose onset falls to 0.64 V at sf (lim_dc in the same
+  run), so it shunts the rail (doc/corners.md). Listed in signoff/pending (crossings).
 
 ## crobis_bank
 - **Cold start stalled near 0.45 V for about 1 us in band 0 (review R7).** Core alone, -12 dBm available:
