@@ -46,7 +46,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - two stacks compared by their currents, gain stage
      - bench/lim.sp, bench/lim_dc.sp, rows lim_onset and lim_0p5ma (30 samples, three corners)
-     - onset 1.02 to 1.06 V nominal; with mismatch lim_onset misses at fast_hot (pending)
+     - onset 1.02 to 1.06 V nominal; with mismatch lim_onset misses at fast_hot; at the sf crossing the
+       onset falls to 0.64 V and at ff 0 C to 0.91 V (doc/corners.md; pending)
    * - R6
      - the limiter cannot follow the 0 dBm step
      - high
@@ -71,7 +72,7 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - trip from cancelling Vthn and Vthp terms
      - pgood bench, rows pgood_rise and pgood_hyst, 30 samples at three corners
-     - met (CI)
+     - met at CI's corners; at the sf crossing the rise falls to 0.438 V (doc/corners.md; pending)
    * - R10
      - PGOOD stays asserted as VDC collapses
      - high

@@ -111,7 +111,9 @@ the run's folder):
 Both figures are over CI's aims of 30 min and 200 core-minutes (pending row ci_time). The pce bench
 lands its source level with 1.5 us search runs and makes one long run at that level. At fast_hot the
 limiter winds up in the start (R12), so the long run is not steady after 6 us and runs again for 12 us
-(24 min, the longest single run).
+(24 min, the longest single run). A second CI run, on a clean clone of commit 212c3eb with `make
+crossings` running beside it on 4 cores, took 2191 s and ended SIGNOFF PASS on signoff/core.toml and
+SIGNOFF OPEN on signoff/crobis.toml, every failure listed in signoff/pending.
 
 ## Repository
 
