@@ -57,9 +57,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
    * - R7
      - band switch driven from VDC only: band 0 stalls on the 434 MHz tuning
      - high
-     - switch gate from an RF-pumped rail VSW that leads VDC (bank's second design)
+     - switch gate from an RF-pumped rail VSW that leads VDC
      - bank bench, rows bank_q and bank_on at slow_cold; start bench
-     - fixed on the schematic: q_min 110.2, on_min 99.93 % at slow_cold (bank bench, signoff sim)
+     - open: the product's first design gives q_min 1.02, on_min 41.4 % at slow_cold (CI); the second
+       design reached 110.2 and 99.93 % (signoff sim) but was not adopted (its rail's relaxation cycle)
    * - R8
      - switch off-state bias between junction forward bias and oxide stress
      - medium
@@ -84,7 +85,7 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - medium
      - t90 against a warm run; whole-cycle windows with interpolated edges
      - start bench final_match_pct, row final_match; tcltest case of a sine into an RC
-     - built; final_match met on the schematic with the bank's second design
+     - built; final_match missed at slow_cold band 0, 18.3 % (CI), the band-0 stall of R7
    * - R12
      - a limiter loop biased at nA cannot follow the 0 dBm step
      - high
@@ -102,19 +103,20 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - the warm run's final VDC must lie in the operating range
      - start bench vdc_final_v, row vdc_final
-     - built; met at tt and slow_cold with the bank's second design (signoff sim, start)
+     - built; missed at slow_cold band 0, 0.436 V (CI), the band-0 stall of R7
    * - R15
      - a VSW rail clamped to VSS burns PCE
      - medium
-     - the pump stops at a target from a stack-ratio detector and lets its feed float, with no path to VSS
+     - the pump stops at a target that tracks VDC, with no path to VSS (bank's second design)
      - pce bench vsw_v; the rail's own current is not printed yet
-     - built; the rail's cost is seen only in pce_pct
+     - open: the product keeps the first design's diode clamp ZS to VSS; the second design was not adopted
    * - R16
      - band 1 starts on the band-0 tuning
      - high
      - selector latch on BAND against VDC, starting with the switch off
      - start bench vswg_v, vswg_max_v in band 1
-     - fixed on the schematic: the switch gate stays below 0.2 V in band 1 (start bench, tt and slow_cold)
+     - open in the product (first design); the second design kept the gate below 0.2 V in band 1 (start
+       bench, tt and slow_cold, signoff sim) and was not adopted
    * - R17
      - CI cannot fit 30 minutes once the core is extracted and the model exists
      - medium
@@ -157,9 +159,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
    * - F1
      - planted: the selector's latch half MLP2 fed from VDC instead of VSW
      - high
-     - tests/faults/bank_gate_on_vdc.patch, a [[fault]] of signoff/crobis.toml
+     - a patch to the bank's second design, with its [[fault]] entry
      - row bank_q (bank bench at slow_cold)
-     - caught on a patched copy: q_min 1.38, on_min 67.8 % (bank bench, signoff sim)
+     - not in the product: it went with the bank's second design; on that design a patched copy gave q_min
+       1.38, on_min 67.8 % (bank bench, signoff sim)
    * - F2
      - planted: a gate cap's bottom plate landed on the wrong channel track
      - high
