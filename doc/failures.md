@@ -107,14 +107,14 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **PGOOD left floating at 0.1 to 0.35 V after a decay, counted as asserted.** Fix: MRP pull-down, lockout MI1L.
 - **Stack nodes held 0.26 V after a collapse and asserted PGOOD at 0.29 V.** Fix: reset devices MRS.
 - **Stack nodes driven to 4 to 7 V on fast VDC edges; the macro's oxide figure came from them.** Detector
-  alone, VDC 0 -> 1.5 V in 10 ns from discharged nodes (tools/porstress, tt): MN6 |Vgs| 6.14 V, MN7 |Vds|
+  alone, VDC 0 -> 1.5 V in 10 ns from discharged nodes (tools/porstress, since replaced by bench/porstress.tcl; tt): MN6 |Vgs| 6.14 V, MN7 |Vds|
   6.78 V, n6 6.8 V at 5 ns (30 ns: 4.95 V and 5.51 V); clamp bench tt band 0: xpor.xmn6 oxide 4.33 V, xmn7
   Vds 4.88 V. Cause: each inner node of MN1..MN8 (0.15/10) had only its junction (about 0.05 fF); on a fast
   tap edge it sits between two saturated 10 um channels, whose quasi-static charge model feeds the node
   from the gate with almost no capacitance of its own, and it runs away until the channels conduct.
   Fix: a 4 fF cap_cmim (1.6 x 1.6 um) from each of n1..n6 and nh to VSS (CN1..CN6, CNH): no node above
   VDC at tt, slow_cold and fast_hot, 10 and 30 ns edges; every device within 1.5 V but MRP, 1.5002 V on the
-  10 ns fall (tools/porstress).
+  10 ns fall (tools/porstress, since replaced by bench/porstress.tcl).
 - **gr pulled to -0.21 V on a 10 ns VDC fall: MR |Vds| 1.70 V, MRS1 |Vgd| 1.57 V.** Cause: MGR (0.15/10,
   gate on VDC) couples its channel charge into gr faster than its own on-resistance can return it
   (the dip scales with L^2). Tried and dropped: MGR's gate on H (no release in the 100 ns decay, early_v

@@ -56,7 +56,7 @@ bands; [min .. max] over the 60 values:
 From 0.7 V the fall threshold lies only 0.18 V below the settled level. MR must swing `gr` (about
 10 fF) within a few ns, which takes a few hundred nA, and it reaches that only with |Vtp| plus some
 overdrive (0.3 to 0.45 V) between H and VDC. Larger MR, a weaker MGR and a larger CH were tried on the
-detector alone (docs/failures.md, crobis_por). The best of them, CH 0.73 pF, brought the 0.9 V lag to
+detector alone (doc/failures.md, crobis_por). The best of them, CH 0.73 pF, brought the 0.9 V lag to
 about +35 mV at tt but left the 0.7 V release at 0.30 V. A release at a level that does not scale with
 VDC needs a biased comparator, and the idle budget has no room for a standing bias (219.6 nA used of
 220 nA at 1.0 V, tt).
