@@ -1,0 +1,10 @@
+# Design attempts not adopted
+
+The bank's second design (doc/blocks/crobis_bank.md) is kept here as patches against the product, for
+`patch -p1` from the repository's root, because its rail runs a relaxation cycle at the PCE point:
+
+| patch | what |
+|---|---|
+| bank_second_design.patch | xschem/crobis_bank.sch and bench/bank.sp of the second design |
+| bank_second_design_layout.patch | layout/ redrawn for it (signoff/core.toml passed on it: 131.1 x 110.0 um) |
+| bank_gate_on_vdc.patch | its planted circuit fault (a deliberate test bug), for patch -p1 on top of the first patch |
