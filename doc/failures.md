@@ -158,6 +158,11 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   both then ran clean, as they did at 500 ns.
 
 ## crobis_core layout
+- **Layout of the bank's second design (doc/attempts/bank_second_design_layout.patch, not adopted).**
+  LVS missed the band's DA2 and DB2 tracks, first named A2 and B2, because `land` reads a name ending in
+  2 after a half-cell net as the mirrored half's net (fix: DA1, DA2, DB1 to DB3). LU.a in the MA1/MCA
+  well, 27 um from its one tap (fix: a second tap). TM1.a slivers beside the 2 um caps' top-plate tabs
+  (fix: tabs centred on the plate).
 - **The extracted core detunes the tank.** signoff sim of the pce bench at tt with crobis_core's layout key
   (not committed): the search needed 0.252 V (band 0) and 0.301 V (band 1) of source for -12 dBm into the
   pins, a loss of 4.04 and 5.72 dB against 2.23 and 2.49 dB on the schematic (row loss, 3 dB), while PCE
