@@ -168,4 +168,4 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - tests/faults/cap_wrong_track.patch, a [[fault]] of signoff/core.toml
      - LVS of signoff/core.toml
-     - caught (signoff run signoff/core.toml)
+     - caught: faults passed in CI's runs of signoff/core.toml (commits b69ea6a and 212c3eb)
