@@ -9,11 +9,12 @@ set tol_search 0.02
 set max_steps 8
 set cycles 40
 set apart 3.0e-6
-# P_in settles long before VDC does (fast_hot band 0, vs = 0.2 V: -12.843 dBm over 40 cycles ending at
-# 1.5 us against -12.849 dBm at 6 us), so the search runs are short and only the last run is long.
+# From a cold start the limiter winds up and holds VDC low for about 3 us at fast_hot (R12), so only the
+# first search run is cold and every later run starts warm at the VDC of the run before. A warm run
+# settles within about 1.5 us (fast_hot band 0: VDC 0.8968 V at 1.25 us, 0.8965 V from 1.5 to 6 us).
 # A long run that is not steady between windows 3 us apart is run again for twice as long.
 set tshort 1.5e-6
-set tlong 6.0e-6
+set tlong 4.5e-6
 set tlong_max 24.0e-6
 
 set cfg [::crobis::bench::setup pce]
@@ -24,12 +25,15 @@ set rail [::crobis::bench::core_net xbank.vsw]
 set saved [list v(rfp) v(rfn) i(vip) v(vdc) v($rail)]
 foreach n $boot { lappend saved v([::crobis::bench::core_net xrect.$n]) }
 
-proc level {vs tstop} {
+# A run with a VDC is a warm run: the operating point holds VDC there, so the limiter's and detector's
+# bias nodes start settled, and only the RF-driven nodes ring up.
+proc level {vs tstop {vdc0 {}}} {
     global f band saved cycles apart boot step rail
     set tmax [expr {1.0 / ($f * 100.0)}]
     set body [::crobis::bench::preamble "crobis pce: band $band, source $vs V peak"]
     append body "\nxlink SRCP RFN crobis_link vs=$vs f=$f\n[::crobis::bench::dut]"
     append body "\n.option method=gear reltol=1e-4\n.save [join $saved { }]"
+    if {$vdc0 ne {}} { append body "\n.ic v(vdc)=$vdc0" }
     append body "\n.tran $tmax $tstop 0 $tmax"
     set raw [::crobis::bench::run step[incr step] $body]
     set d [readraw $raw]
@@ -39,7 +43,7 @@ proc level {vs tstop} {
     set vdc [vec $d v(vdc)]
     set pout [expr {[meanprod $t $vdc $vdc $t0 $t1] / 20.0e3}]
     set vb [mean $t $vdc $t0 $t1]
-    set r [dict create vs $vs pin $pin pout $pout vdc $vb pin_dbm [expr {10.0 * log10($pin / 1e-3)}] \
+    set r [dict create vdc0 $vdc0 vs $vs pin $pin pout $pout vdc $vb pin_dbm [expr {10.0 * log10($pin / 1e-3)}] \
         vsw [mean $t [vec $d v($rail)] $t0 $t1]]
     if {$t1 - $apart < $cycles / $f} { return $r }
 
@@ -57,8 +61,9 @@ proc level {vs tstop} {
 
 proc report {r tstop} {
     global step
-    puts [format "step %d (%.1f us): vs = %.5f V, P_in = %.3f dBm, VDC = %.4f V" $step [expr {$tstop * 1e6}] \
-        [dict get $r vs] [dict get $r pin_dbm] [dict get $r vdc]]
+    set from [expr {[dict get $r vdc0] eq {} ? "cold" : "warm from [dict get $r vdc0] V"}]
+    puts [format "step %d (%.1f us, %s): vs = %.5f V, P_in = %.3f dBm, VDC = %.4f V" $step [expr {$tstop * 1e6}] \
+        $from [dict get $r vs] [dict get $r pin_dbm] [dict get $r vdc]]
 }
 
 # next source level: a secant on P_in (dBm) against 20 log10(vs), from a slope of 1 (P_in about as vs^2)
@@ -83,8 +88,10 @@ set vs [expr {sqrt(400.0 * 1e-3 * pow(10.0, ($target_dbm + 2.0) / 10.0))}]
 set prev {}
 set m 1.0
 set landed 0
+set vwarm {}
 for {set i 0} {$i < $max_steps} {incr i} {
-    set r [level $vs $tshort]
+    set r [level $vs $tshort $vwarm]
+    set vwarm [format %.4f [dict get $r vdc]]
     report $r $tshort
     set pdb [dict get $r pin_dbm]
     if {abs($target_dbm - $pdb) <= $tol_search} { set landed 1; break }
@@ -102,7 +109,7 @@ if {!$landed} {
 set tstop $tlong
 set moved 0
 while 1 {
-    set r [level $vs $tstop]
+    set r [level $vs $tstop $vwarm]
     report $r $tstop
     set pdb [dict get $r pin_dbm]
     set off [expr {abs($target_dbm - $pdb) > $tol_db}]
