@@ -148,6 +148,42 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   Not fixed. Any comparison of VDC with a level that does not scale with it needs a biased comparator,
   and every zero-current rest point leaves the release device a threshold short of conducting, while
   the idle budget (220 nA at 1.0 V, 219.6 nA used) leaves no room for a standing bias.
+- **Release attempt (doc/attempts/por_release.patch, not adopted): release_lag still +0.187 V.** MR's gate
+  moved from VDC to the tap, so it rests at |Vgs| = VDC/7 (about 1 nA at 1.0 V) and fires after a drop of
+  about 0.3 V instead of 0.42 V; MRC removed; CH 0.18 -> 0.49 pF; divider 200 -> 185 um (62.6 nA at 1.0 V,
+  tt) to pay for MR's rest current. `signoff sim signoff/crobis.toml pgood --corner C -j 2 --out
+  build/signoff/pgood_C`, 30 samples x 2 bands: lag07_v +0.119..+0.142 V (tt), +0.160..+0.187 V
+  (slow_cold), +0.077..+0.135 V (fast_hot); the decays from 1.2 and 0.9 V release early at every corner,
+  and rise, hysteresis and early_v stay as in the third cut. One tt run (band 0, sample 14) stopped with
+  "timestep too small" in the limiter (xlim.d1, 49.6 us). Idle (`signoff sim signoff/crobis.toml idle
+  --corner tt`): i_por_na 215.95 nA. Porstress (`signoff sim signoff/crobis.toml porstress --corner C`):
+  MRP's |Vgd| 1.5005 V (tt) and 1.5007 V (slow_cold) on the 10 ns fall, every |Vds| 1.5000 V.
+  The search before it ran on the detector alone (a copy of the pgood deck with crobis_por in place of
+  the macro, `tools/handsim`, nominal tt, lag from 1.2 / 0.9 / 0.7 V, idle current at 1.0 V):
+  - third cut: -0.148 / +0.095 / +0.251 V, 219.6 nA; the attempt: -0.358 / -0.064 / +0.135 V, 215.9 nA.
+  - the attempt with MR 4/0.13, 8/0.5 or 2/0.13: lag07 +0.123 V (219.6 nA), +0.132 V, +0.137 V; with
+    MRP 2/0.13: +0.132 V; with a second PMOS from H onto `sb` (gate on the tap, 2/0.13 or 1/0.5),
+    so that INV1 is flipped directly: +0.139 and +0.136 V, since MI1N holds `sb` harder than MR's
+    subthreshold current at the release.
+  - MR's gate on d2 (5/7 VDC), MRP 2/0.13: +0.075 V at 250.4 nA (slow_cold +0.124 V); on d2 with 0.3/0.5, 1/0.13
+    or 0.15/1: +0.153 V (221.4 nA), +0.100 V (244.8 nA), +0.215 V; on d3: +0.038 V at 352.7 nA. A
+    standing pre-bias of about 135 nA is what meets the row at tt, and slow_cold needs more.
+  - the fall's own current, without H: a cap from VDC (0.2 to 0.49 pF) onto a node `q` held at VSS by
+    an NMOS gated from the tap, d2 or d3, and a common-gate NMOS from `q` pulling `s`, or a node that
+    turns on a PMOS from VDC onto `gr`: lag07 +0.25 to +0.33 V, or no release at all where the NMOS on
+    `q` was strong (1/0.5). While that NMOS carries less than the cap's current, `q` follows VDC down, so
+    its swing is never more than VDC's own drop, and it must swing about a threshold before the common-gate
+    device carries the microamps that flip a node in a few ns. With MRP 2/0.13 these variants also
+    asserted PGOOD at 0.20 to 0.26 V on a rising ramp (early_v).
+  - MR biased from H through a small diode PMOS and a leakage sink, its gate coupled to VDC by a cap:
+    every rising ramp lifts the gate above the bias and only the pA sink brings it back, so early_v fell
+    to 0.21 V and the decays from 0.9 and 0.7 V did not release.
+  Cause, the same for every variant: a device with no standing bias needs about a threshold more |Vgs|
+  to carry the hundreds of nA that move `gr` in a few ns, and the only level it can take that from is the
+  drop below the held level (or VDC's own drop); from 0.7 V the fall threshold is only 0.17 to 0.26 V
+  below. A detector that releases within 50 mV from every level needs either a standing bias of the
+  order of 100 nA at 1.0 V in the release path, or the sense stack's 141 nA at 1.0 V (of the detector's
+  220 nA) given back to it.
 - **The pgood deck took about 20 s a run and came with a PWL of 2,000 lines from no committed
   source.** 21.1 s at tt with a 20 ns max step (25,229 points); 10.5 s with 1 us, since every PWL point
   is a breakpoint and the decays were sampled every 5 ns. Fix: `bench/pgood.tcl` writes the deck, each
