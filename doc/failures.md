@@ -174,7 +174,7 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
     `q` was strong (1/0.5). While that NMOS carries less than the cap's current, `q` follows VDC down, so
     its swing is never more than VDC's own drop, and it must swing about a threshold before the common-gate
     device carries the microamps that flip a node in a few ns. With MRP 2/0.13 these variants also
-    asserted PGOOD at 0.20 to 0.26 V on a rising ramp (early_v).
+    asserted PGOOD at 0.20 to 0.26 V on a rising ramp (early_v, cause not traced).
   - MR biased from H through a small diode PMOS and a leakage sink, its gate coupled to VDC by a cap:
     every rising ramp lifts the gate above the bias and only the pA sink brings it back, so early_v fell
     to 0.21 V and the decays from 0.9 and 0.7 V did not release.

@@ -61,6 +61,27 @@ about +35 mV at tt but left the 0.7 V release at 0.30 V. A release at a level th
 VDC needs a biased comparator, and the idle budget has no room for a standing bias (219.6 nA used of
 220 nA at 1.0 V, tt).
 
+A later attempt (doc/attempts/por_release.patch, not adopted) put MR's gate on the tap, so MR rests at
+|Vgs| = VDC/7 and fires after a smaller drop, removed MRC, raised CH to 0.49 pF and narrowed the divider
+to 185 um to pay for MR's rest current. It roughly halves the 0.7 V lag but leaves the row missed at
+every corner. `signoff sim signoff/crobis.toml pgood --corner C -j 2 --out build/signoff/pgood_C`,
+30 samples x 2 bands, [min .. max] over the values:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| rise_v (V) | 0.612 .. 0.635 | 0.611 .. 0.632 | 0.600 .. 0.678 |
+| fall_v (V) | 0.517 .. 0.539 | 0.489 .. 0.514 | 0.515 .. 0.578 |
+| hyst_v (mV) | 90 .. 99 | 114 .. 125 | 81 .. 100 |
+| early_v (V) | 0.612 .. 0.635 | 0.611 .. 0.632 | 0.600 .. 0.678 |
+| lag12_v (mV) | -377 .. -346 | -352 .. -324 | -377 .. -314 |
+| lag09_v (mV) | -80 .. -55 | -42 .. -18 | -107 .. -47 |
+| lag07_v = release_lag_v (mV) | +119 .. +142 | +160 .. +187 | +77 .. +135 |
+
+At tt, 59 of the 60 runs gave values; band 0 sample 14 stopped with "timestep too small" in the
+limiter. The idle bench at tt gives i_por_na 215.95 nA, and the porstress bench gives at most 1.5007 V
+(MRP, slow_cold, 10 ns fall). Every variant tried (doc/failures.md) trades the 0.7 V lag against rest
+current in the release path: about 135 nA more at 1.0 V meets the row at tt only.
+
 The whole macro with RF removed at the -12 dBm point (hand decks `build/hand/rfoff/tt.sp` and `ss.sp`:
 the link at 0.200 V source peak, band 0, 20 kohm || 1 pF, RF stopped at 4 us, run with `tools/handsim`):
 
