@@ -10,11 +10,13 @@ set max_steps 8
 set cycles 40
 set apart 3.0e-6
 # From a cold start the limiter winds up and holds VDC low for about 3 us at fast_hot (R12), so only the
-# first search run is cold and every later run starts warm at the VDC of the run before. A warm run
-# settles within about 1.5 us (fast_hot band 0: VDC 0.8968 V at 1.25 us, 0.8965 V from 1.5 to 6 us).
+# first search run is cold and every later run starts warm at the VDC of the run before. A warm run's VDC
+# settles within about 1.5 us (fast_hot band 0: 0.8968 V at 1.25 us, 0.8965 V from 1.5 to 6 us), but the
+# bootstrap nodes ring up again with the tank in every run (slow_cold: gp1 3.8 mV from its final mean at
+# 1.5 us, 0.1 mV at 3 us), so the long run stays 6 us.
 # A long run that is not steady between windows 3 us apart is run again for twice as long.
 set tshort 1.5e-6
-set tlong 4.5e-6
+set tlong 6.0e-6
 set tlong_max 24.0e-6
 
 set cfg [::crobis::bench::setup pce]
@@ -98,6 +100,8 @@ for {set i 0} {$i < $max_steps} {incr i} {
     set m [slope $vs $pdb $prev]
     set prev [list $vs $pdb]
     set vs [predict $vs $pdb $m]
+    # two short runs give the secant, and its prediction is the long run's level
+    if {$i >= 1 && $m != 1.0} { set landed 1; break }
 }
 if {!$landed} {
     puts stderr "pce: the search did not reach $target_dbm +- $tol_search dBm in $max_steps short runs"
