@@ -236,7 +236,20 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   0.01 dB by 1.5 us, so the search now runs 1.5 us steps and only the last run is long (tt: 9 us in all
   against 18 to 24 us). At fast_hot the limiter winds up in the start and lets go over about 3 us, so the
   short runs read P_in 0.07 to 0.19 dB off the long run's, and the 6 us run is not steady; there the
-  bench moves the level and doubles the run in one step (open until the limiter's second design).
+  bench moved the level and doubled the run in one step, to 24 us (CI: 91 core-minutes for the pce runs).
+- **The pce runs took 91 of CI's 230 core-minutes.** Cause: every search run and the long run started
+  cold, so at fast_hot each one waited out the limiter's windup (R12). Fix: only the first search run is
+  cold; every later run starts with VDC at the run before's mean (.ic), and the secant of the two short
+  runs sets the long run's level. fast_hot band 0 with warm long runs: 62.9158 % against the 24 us cold
+  run's 62.916 %, VDC flat at 0.8965 V from 1.5 to 6 us. The long run stays 6 us, because the bootstrap
+  nodes ring up again with the tank in a warm run too (slow_cold band 0: gp1 3.8 mV off its final mean
+  at 1.5 us; a 4.5 us long run was not steady and doubled, and an .ic on every bootstrap node gave the
+  same trajectory). `signoff sim signoff/crobis.toml pce --corner tt -j 2`: 3 runs a band (1.5, 1.5 and
+  6 us), 70.76 and 72.25 % against CI's 70.71 and 72.19 %.
+- **The vcr runs waited out the same windup,** 4 us from 0 V. Fix: VDC starts at 0.75 V (.ic) and the
+  run is 3 us: 74.0887 % at slow_cold band 0 and 78.6091 % at fast_hot band 0 (`signoff sim ... vcr
+  --corner C --at band=0`) against 74.097 % (CI) and 78.6008 % from 4 us cold runs. A 2.5 us run read
+  0.04 pp low at slow_cold, where VDC still rose 0.8 mV between 2.0 and 2.5 us.
 - **The idle bench forced a 0.1 ns step for 20 us.** Cause: a tstep of 0.1 ns sets ngspice's largest step.
   Fix: tstep 5 ns, so the step follows the truncation error once RF is off: the same figures to four
   digits at tt (155 s against about 300 s a run).
