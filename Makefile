@@ -22,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYDIR  := $(BUILD)/layout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist demo test tcltest signoff sim decks design layout layout-png crossings mismatch-vcr clean
+.PHONY: all netlist demo test tcltest model-test signoff sim decks design layout layout-png crossings mismatch-vcr clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -59,8 +59,25 @@ $(BUILD)/bench/pgood.sp: bench/pgood.tcl
 tcltest:
 	tclsh tests/all.tcl
 
+# The real-number model's testbench, then every broken parameter file of tests/cases must stop it with
+# its own message and a non-zero exit.
+MODELDIR := $(BUILD)/model
+MODEL_BAD := absent:'cannot open' missing:'gives no rout1' garbled:'is not .band name value.' inf:'not a finite number'
+
+model-test:
+	@mkdir -p $(MODELDIR)
+	iverilog -g2012 -o $(MODELDIR)/tb_crobis_rnm model/crobis_rnm.sv model/tb_crobis_rnm.sv
+	vvp -n $(MODELDIR)/tb_crobis_rnm +crobis_params=tests/cases/crobis_rnm.params
+	@for c in $(MODEL_BAD); do \
+	  name=$${c%%:*}; want=$${c#*:}; file=tests/cases/crobis_rnm_$$name.params; \
+	  if vvp -n $(MODELDIR)/tb_crobis_rnm +crobis_params=$$file > $(MODELDIR)/$$name.log 2>&1; then \
+	    echo "model-test: $$file was accepted"; exit 1; fi; \
+	  grep -q "crobis_rnm: .*$$want" $(MODELDIR)/$$name.log || { echo "model-test: $$file: no message '$$want'"; cat $(MODELDIR)/$$name.log; exit 1; }; \
+	  echo "model-test: $$file stops the model: $$(grep -m1 'crobis_rnm:' $(MODELDIR)/$$name.log)"; \
+	done
+
 # What CI runs: everything from source, the tcltest cases, signoff on each configuration, the pending list.
-test: netlist tcltest signoff
+test: netlist tcltest model-test signoff
 	@echo "== signoff/pending (every row, cell and fault not met or not built yet) =="
 	@cat signoff/pending
 
