@@ -19,7 +19,7 @@ module crobis_rnm #(
     output real  p_out          // W into r_load
 );
     localparam real PI = 3.14159265358979;
-    localparam int  NAMES = 13;
+    localparam int  NAMES = 12;
 
     real    value [2][NAMES];
     bit     given [2][NAMES];
@@ -28,7 +28,7 @@ module crobis_rnm #(
     logic   state = 1'b0;
 
     // parameters of the selected band
-    real voc0, voc1, rout0, rout1, gin0, gin1, bin0, bin1, cout, lim_on, lim_half, vrise, vfall;
+    real voc0, voc1, rout0, rout1, gin0, gin1, bin0, bin1, cout, vclip, vrise, vfall;
     assign voc0     = value[band][0];
     assign voc1     = value[band][1];
     assign rout0    = value[band][2];
@@ -38,10 +38,9 @@ module crobis_rnm #(
     assign bin0     = value[band][6];
     assign bin1     = value[band][7];
     assign cout     = value[band][8];
-    assign lim_on   = value[band][9];
-    assign lim_half = value[band][10];
-    assign vrise    = value[band][11];
-    assign vfall    = value[band][12];
+    assign vclip    = value[band][9];
+    assign vrise    = value[band][10];
+    assign vfall    = value[band][11];
 
     // source and coil
     real f, omega, r_coil;
@@ -68,9 +67,9 @@ module crobis_rnm #(
     assign p_in     = 0.5 * envelope * envelope * r_in / (r_loop * r_loop + x_loop * x_loop);
     assign tau_ring = 2.0 * L_COIL / r_loop;
 
-    // output: the Thevenin source into R_L and the limiter
+    // output: the Thevenin source into R_L, held at the limiter's clip
     real vdc_settled, tau_on, tau_off;
-    assign vdc_settled = settle(v_oc, r_out, r_load, lim_on, lim_half);
+    assign vdc_settled = min(v_oc * r_load / (r_load + r_out), vclip);
     assign tau_on      = (r_out * r_load / (r_out + r_load)) * (cout + c_load);
     assign tau_off     = r_load * (cout + c_load);
     assign p_out       = vdc * vdc / r_load;
@@ -85,25 +84,8 @@ module crobis_rnm #(
         return a > b ? a : b;
     endfunction
 
-    // limiter: 1 uA at its onset, 0.5 mA at lim_half, exponential between
-    function automatic real i_lim(input real v, input real on, input real half);
-        return 1e-6 * $pow(500.0, (v - on) / (half - on));
-    endfunction
-
-    // VDC where the source's current equals the load's and the limiter's (bisection, monotonic)
-    function automatic real settle(input real voc, input real rout, input real rl, input real on, input real half);
-        real low, high, mid, open;
-        open = voc * rl / (rl + rout);
-        // below 1 nA of limiter current VDC moves by microvolts, so the bisection is skipped
-        if (i_lim(open, on, half) < 1e-9) return open;
-        low  = 0.0;
-        high = open;
-        repeat (40) begin
-            mid = 0.5 * (low + high);
-            if ((voc - mid) / rout > mid / rl + i_lim(mid, on, half)) low = mid;
-            else high = mid;
-        end
-        return 0.5 * (low + high);
+    function automatic real min(input real a, input real b);
+        return a < b ? a : b;
     endfunction
 
     function automatic string name_of(input int n);
@@ -117,9 +99,8 @@ module crobis_rnm #(
             6: return "bin0";
             7: return "bin1";
             8: return "cout";
-            9: return "lim_on";
-            10: return "lim_half";
-            11: return "vrise";
+            9: return "vclip";
+            10: return "vrise";
             default: return "vfall";
         endcase
     endfunction
@@ -168,10 +149,10 @@ module crobis_rnm #(
         if ($isunknown(band)) $fatal(1, "crobis_rnm: BAND is unknown");
         for (int n = 0; n < NAMES; n++)
             if (!given[band][n]) $fatal(1, "crobis_rnm: %s gives no %s for band %0d", file, name_of(n), band);
-        if (value[band][12] >= value[band][11])
+        if (value[band][11] >= value[band][10])
             $fatal(1, "crobis_rnm: %s band %0d: vfall must lie below vrise", file, band);
-        if (value[band][10] <= value[band][9])
-            $fatal(1, "crobis_rnm: %s band %0d: lim_half must lie above lim_on", file, band);
+        if (value[band][9] <= value[band][10])
+            $fatal(1, "crobis_rnm: %s band %0d: vclip must lie above vrise", file, band);
     endtask
 
     // time steps: exact exponential updates, so the step only samples the waveform

@@ -59,10 +59,10 @@ module tb_crobis_rnm;
         near("band 1 settled VDC, V", vdc_1, 0.925 * 20.0 / 28.0, 0.5e-3);
         if (pgood !== 1'b1) fail("PGOOD not asserted at 0.66 V");
 
-        // the limiter holds VDC under its 0.5 mA point at four times the drive
+        // the limiter holds VDC at its clip at four times the drive
         amplitude = 0.6;
         #2000;
-        if (!(vdc > 0.986 && vdc < 1.161)) fail($sformatf("VDC %g V outside the limiter's onset and 0.5 mA point", vdc));
+        near("clipped VDC, V", vdc, 1.0635, 1e-6);
 
         // RF off: VDC decays through the load alone, tau = 20 kohm * 7 pF
         amplitude = 0.0;
