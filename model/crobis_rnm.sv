@@ -52,9 +52,10 @@ module crobis_rnm #(
     real envelope = 0.0;
 
     // rectifier as a Thevenin source, its input as an admittance, both fitted against the source peak
+    // (V_oc and R_out as powers of it, since V_oc^2 / 4 R_out follows the available power)
     real v_oc, r_out, g_in, b_in;
-    assign v_oc  = max0(voc0 + voc1 * envelope);
-    assign r_out = max(rout0 + rout1 * envelope, 1.0);
+    assign v_oc  = envelope > 1e-6 ? voc0 * $pow(envelope, voc1) : 0.0;
+    assign r_out = envelope > 1e-6 ? max(rout0 * $pow(envelope, rout1), 1.0) : 1e12;
     assign g_in  = max(gin0 + gin1 * envelope, 1e-9);
     assign b_in  = bin0 + bin1 * envelope;
 
@@ -75,10 +76,6 @@ module crobis_rnm #(
     assign p_out       = vdc * vdc / r_load;
 
     assign pgood = state;
-
-    function automatic real max0(input real x);
-        return x > 0.0 ? x : 0.0;
-    endfunction
 
     function automatic real max(input real a, input real b);
         return a > b ? a : b;

@@ -45,19 +45,19 @@ module tb_crobis_rnm;
     initial begin
         real t0, v63;
 
-        // known answer below the limiter: 0.925 V open circuit behind 8 kohm into 20 kohm
+        // known answer below the limiter: 1.85 V open circuit behind 785 / 0.15^2 = 34.89 kohm into 20 kohm
         amplitude = 0.15;
         t0 = $realtime;
-        v63 = 0.632 * 0.925 * 20.0 / 28.0;
+        v63 = 0.632 * 0.67409;
         wait (vdc >= v63);
-        // tau = (8k || 20k) * 7 pF = 40.0 ns after a ring-up of 4.68 ns
-        near("time to 63 % of VDC, ns", $realtime - t0, 40.0 + 4.68, 5.0);
-        #1000;
-        near("settled VDC, V", vdc, 0.925 * 20.0 / 28.0, 0.5e-3);
+        // tau = (34.89k || 20k) * 7 pF = 89.0 ns after a ring-up of 4.68 ns
+        near("time to 63 % of VDC, ns", $realtime - t0, 89.0 + 4.68, 8.0);
+        #1500;
+        near("settled VDC, V", vdc, 0.67409, 0.5e-3);
         near("P_in, uW", p_in * 1e6, 33.89, 0.05);
         near("P_out, uW", p_out * 1e6, vdc * vdc / 20.0e3 * 1e6, 1e-6);
-        near("band 1 settled VDC, V", vdc_1, 0.925 * 20.0 / 28.0, 0.5e-3);
-        if (pgood !== 1'b1) fail("PGOOD not asserted at 0.66 V");
+        near("band 1 settled VDC, V", vdc_1, 0.67409, 0.5e-3);
+        if (pgood !== 1'b1) fail("PGOOD not asserted at 0.674 V");
 
         // the limiter holds VDC at its clip at four times the drive
         amplitude = 0.6;
