@@ -25,7 +25,7 @@ module tb_crobis_rnm;
     real  v_assert = -1.0, v_release = -1.0;
 
     task automatic fail(input string what);
-        $display("tb_crobis_rnm: FAIL at %0t ns: %s", $time, what);
+        $display("tb_crobis_rnm: FAIL at %.1f ns: %s", $realtime, what);
         errors++;
     endtask
 
