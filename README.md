@@ -75,7 +75,7 @@ DRC errors, an LVS match, and core_vcr 75.97 % (band 0) and 75.99 % (band 1) at 
 ## Set-up
 
     make          # netlist the leaves (xschem) and run the typical-corner demo: PCE and VCR in both bands
-    make test     # what CI runs: netlists, decks, layout, tcltest cases, `signoff run` on each configuration, signoff/pending
+    make test     # what CI runs: netlists, decks, layout, tcltest cases, the model's Icarus test, `signoff run` on each configuration, signoff/pending
 
 `make sim BENCH=pce CORNER=tt` runs one bench at one corner; `make design` runs the design benches;
 `make layout` draws the core into build/layout/ and `make layout-png` redraws doc/crobis_core.png.
@@ -122,10 +122,11 @@ SIGNOFF OPEN on signoff/crobis.toml, every failure listed in signoff/pending.
 | xschem/ | leaf schematics and symbols: crobis_rect, crobis_bank, crobis_core, crobis_lim, crobis_por |
 | spice/ | top level crobis.spice, estimated wire loads |
 | layout/ | crobis_core.tcl (Magic) and crobis_rail.tcl (the bank's rail and selector) |
-| bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress), the link, the crossings and mismatch configurations |
+| bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress, model), the link, the crossings and mismatch configurations |
+| model/ | the real-number model crobis_rnm, its Icarus testbench (`make model-test`), the model bench's Icarus driver and the fit's Tcl (doc/model.md) |
 | meas/ | the Tcl that measures power, PCE and VCR from raw files (doc/meas.md) |
-| tests/ | tcltest cases of meas/, the decks in tests/cases/ that write their raw files, planted faults in tests/faults/ |
+| tests/ | tcltest cases of meas/ and model/fit.tcl, the decks in tests/cases/ that write their raw files, the model's test parameter files, planted faults in tests/faults/ |
 | signoff/ | crobis.toml, core.toml, the locked limits crobis.limits.toml, and pending |
-| doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, the layout picture |
+| doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, model.md, the layout picture |
 | results/ | recorded runs outside CI (crossings) |
 | tools/ | handsim (one deck by hand), results_table (the table above), bench_minutes (core-minutes of a run), layout_png |

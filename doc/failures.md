@@ -230,6 +230,27 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   NMOS gate) sits beside the NMOS gate cap: 75.97 % (band 0) and 75.99 % (band 1), 12 fF a gate node.
   The margin stays small; the remaining gate-node load is mostly to VSS (4.2 to 4.5 fF) and VDC.
 
+## crobis_rnm (model, doc/model.md)
+- **The limiter's exponential law had no second point.** The first cut modelled the limiter as 1 uA at
+  its onset rising to 0.5 mA, fitted from a DC sweep of crobis_lim alone. At tt the limiter snaps from
+  0.2 uA to 1 mA within 0.5 mV at 1.0635 V, so both points fell on the same voltage. Fix: the limiter is
+  a clip at its 1 uA point.
+- **R_out as a line in the source peak extrapolated to the clip.** tt band 1, fit at -14.5 to -8.5 dBm
+  available: R_out went from 53 to 22 kohm, and the line gave 10.6 kohm at the -12 dBm point, so the
+  model held VDC at the clip and its PCE was 89.6 % against 56.2 % (pce_err_pp 33.4). R_out times the
+  squared source peak stays within 5 % over the levels, because the rectifier's available DC power
+  follows the available RF power. Fix: V_oc and R_out are powers of the source peak, fitted as lines
+  through their logarithms (tt band 1: 0.72 pp).
+- **The check run started at the clip and the limiter wound up.** The same run began at the model's VDC,
+  1.0635 V, which snaps the limiter on: VDC fell to 0.836 V by 1.2 us and was still falling (15.6 % between
+  windows). Fix: the check run starts at most 50 mV below the clip.
+- **The fit levels left the range where the macro is a Thevenin source.** Warm from 0.5 V at -14.5 dBm
+  available, band 0 collapsed to 38 mV at tt, because the band rail starts at 0 V and the switch stays
+  open. At -8.5 dBm VDC reached the clip (1.065 V). A load step to 13.3 kohm pulled band 0 at -12.5 dBm
+  from 0.685 to 0.513 V, which detunes it further, so R_out read 41 kohm. Fix: the run steps down from
+  -10.5 through -11.5 to -12.5 dBm, the load steps to 20 kohm || 100 kohm, and a level outside 0.3 V to
+  the clip less 20 mV stops the bench.
+
 ## Benches and tools
 - **The search runs cost as much as the final run.** Each search step was a 6 us run at T/100 (about 45 s
   of ngspice a microsecond on the whole macro), three to four a corner and band. P_in settles within
