@@ -113,8 +113,13 @@ foreach level {0 1 2} a $amps {
         lappend seg [dict create v $v i [expr {$v / $r}] t0 $t0 t1 $t1]
     }
     lassign $seg high low
-    lassign [::crobis::fit::thevenin [list [dict get $high i] [dict get $low i]] \
-        [list [dict get $high v] [dict get $low v]]] voc rout
+    if {[catch {::crobis::fit::thevenin [list [dict get $high i] [dict get $low i]] \
+            [list [dict get $high v] [dict get $low v]]} thevenin]} {
+        puts stderr [format "model: at vs = %.5f V VDC falls from %.4f V into 20 kohm to %.4f V into %.0f ohm, faster than a Thevenin source can (%s)" \
+            $a [dict get $high v] [dict get $low v] $r_both $thevenin]
+        exit 1
+    }
+    lassign $thevenin voc rout
 
     # input admittance and power into 20 kohm
     set t0 [dict get $high t0]
