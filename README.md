@@ -83,7 +83,7 @@ Outside CI, `make crossings` runs each block's shortest bench at the corner cros
 doc/corners.md) and `make mismatch-vcr` the vcr bench with 10 samples at tt (results/mismatch_vcr.txt);
 `SIMFLAGS="-j 4"` limits their cores.
 
-The project needs the machine's tools: ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT, xschem, Magic,
+The project needs the machine's tools: ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT, xschem, Magic, Icarus Verilog 13,
 tclsh, and **signoff**, the sign-off command that judges every row of the specification (`signoff help`).
 Its last line is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
 failed is listed in signoff/pending, which CI prints.
