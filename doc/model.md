@@ -92,3 +92,22 @@ time zero, the settled VDC, P_in and time constant against hand-worked values, t
 RF off, and the assertion and release on a 4 us ramp up and down against vrise and vfall. Each broken
 parameter file must then stop the model with its own message and a non-zero exit. The fit's arithmetic
 has tcltest cases in `tests/fit.test`.
+
+## Runs on the schematic
+
+`signoff sim signoff/crobis.toml model --corner C [--at band=B] -j 1|2` on commit 73c037a (slow_cold and
+fast_hot on f85fa73, which changes only a message), the core as its schematic with estimated wire loads:
+
+| corner | band | pce_err_pp | model PCE, % | transistor PCE, % | transistor P_in, dBm | range_db | core-minutes |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.87 | 70.10 | 70.97 | -12.012 | 13.63 | 3.8 |
+| tt | 1 | 0.72 | 73.29 | 72.57 | -12.021 | 18.67 | 4.0 |
+| slow_cold | 0 | - | - | - | - | - | 2.5 |
+| slow_cold | 1 | 0.35 | 75.83 | 76.18 | -12.018 | 17.33 | 4.0 |
+| fast_hot | 0 | 1.96 | 64.90 | 62.94 | -11.940 | 15.41 | 3.8 |
+| fast_hot | 1 | 1.92 | 66.10 | 64.18 | -11.974 | 19.03 | 3.8 |
+
+At slow_cold band 0 the macro is not a Thevenin source at the fit levels: VDC falls from 0.626 V into
+20 kohm to 0.520 V into 16.7 kohm at -11.5 dBm available, and to 0.316 V at -12.5 dBm, the band-0 stall
+of the bank's switch-gate rail. The range is the model's: at tt band 0 it puts PCE above 30 % from
+-18.2 to -4.8 dBm available, while the transistors collapse below about -14.5 dBm in band 0.
