@@ -110,4 +110,4 @@ fast_hot on f85fa73, which changes only a message), the core as its schematic wi
 At slow_cold band 0 the macro is not a Thevenin source at the fit levels: VDC falls from 0.626 V into
 20 kohm to 0.520 V into 16.7 kohm at -11.5 dBm available, and to 0.316 V at -12.5 dBm, the band-0 stall
 of the bank's switch-gate rail. The range is the model's: at tt band 0 it puts PCE above 30 % from
--18.2 to -4.8 dBm available, while the transistors collapse below about -14.5 dBm in band 0.
+-18.2 to -4.8 dBm available, while the transistors fell to 38 mV at -14.5 dBm there, warm from 0.5 V.
