@@ -104,8 +104,8 @@ fast_hot on f85fa73, which changes only a message), the core as its schematic wi
 | tt | 1 | 0.72 | 73.29 | 72.57 | -12.021 | 18.67 | 4.0 |
 | slow_cold | 0 | - | - | - | - | - | 2.5 |
 | slow_cold | 1 | 0.35 | 75.83 | 76.18 | -12.018 | 17.33 | 4.0 |
-| fast_hot | 0 | 1.96 | 64.90 | 62.94 | -11.940 | 15.41 | 3.8 |
-| fast_hot | 1 | 1.92 | 66.10 | 64.18 | -11.974 | 19.03 | 3.8 |
+| fast_hot | 0 | 1.96 | 64.90 | 62.94 | -11.940 | 15.41 | 3.7 |
+| fast_hot | 1 | 1.92 | 66.10 | 64.18 | -11.974 | 19.03 | 3.7 |
 
 At slow_cold band 0 the macro is not a Thevenin source at the fit levels: VDC falls from 0.626 V into
 20 kohm to 0.520 V into 16.7 kohm at -11.5 dBm available, and to 0.316 V at -12.5 dBm, the band-0 stall
