@@ -82,6 +82,43 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **The bank bench's loop lost its values.** signoff sim, bank, slow_cold: "vector vdc_v_{a} is not
   available". Cause: ngspice substitutes {$x} in let and meas names but not inside an if expression.
   Fix: each pass copies its values to fixed names (q, on, vdc_now) before the comparison.
+- **Bank rail, attempt 3 as first cut: no start at slow_cold.** The second design without CA, CX, CEN,
+  MIP and MIN: MU a 20:1 PMOS mirror of MDX, the diode load of the comparison node X, and a start feed
+  MUB (0.15/2) gated by X2, where a doubled copy of stack A meets a copy of MB1. bank bench at slow_cold:
+  q_min 1.20, on_min 6.6 % (VSW 0.24 V at VDC 0.517 V). Hand run of the whole macro at the PCE point (tt,
+  band 0, link source 0.2 V peak, 6 us): VSW 0.28 V, IN -0.27 V, VDC 0.52 V. Cause: below about 0.7 V on
+  VSW both stacks carry pA, so MDX gives MU nothing to mirror, and X2 floats up with VSW and leaves MUB
+  off (source-gate 0.27 V). The pump then pulls IN below VSS.
+- **Attempt 3 with a start cap on X2: the rail winds up and creeps.** CX2 (2 x 2 um) holds X2 low and
+  MUB is 1/0.13 um. Core with a 0.8 V peak ideal source at slow_cold (hand run, 3 us): VSW 1.14 V at
+  VDC 0.514 V. Whole macro at the PCE point as above: VSW overshoots to 1.57 V at 0.4 us, X winds up to
+  1.39 V, VSW sags to 1.09 V at 2.3 us and creeps to 1.30 V by 6 us, and VDC is 0.9359 V over 2.9 to 3 us
+  against 0.9373 V over 5.9 to 6 us (0.15 %, over the pce bench's 0.1 %). A PMOS diode from X to VDC and a
+  9 um HS left the overshoot at 1.57 V (ideal 1.05 V peak, tt). Cause: X and X2 integrate differences of
+  nA on several fF, and the stack nodes, each loaded by 0.15/40 um gates, settle in microseconds at those
+  currents, so the proportional loop is slow. VDC follows VSW through the switch's on-resistance.
+- **Attempt 3 bounded by one diode into VDC: steady, but the pump's excess costs PCE (not adopted).**
+  MK (PMOS diode from VSW to VDC) replaces MK1/MK2, MU (1/0.13 um) is gated by X alone, X is held low by
+  CX (2 x 2 um), MCA is 0.15/16 um so the stop lies above the diode's level, and MSW is 30 um. Hand runs
+  as above (VSW less VDC at slow_cold, 0.8 V peak ideal source; PCE point at tt, whole macro):
+
+  | MK | slow_cold VSW - VDC | PCE point VSW, 3 / 6 us | PCE point VDC, 3 / 6 us |
+  |---|---|---|---|
+  | MK1/MK2 as before (X2 start, MSW 20 um, MCA 0.15/11 um) | 0.63 V | 1.23 / 1.30 V | 0.9359 / 0.9373 V |
+  | NMOS 1/0.5 um (MSW 20 um, MCA 0.15/11 um) | 0.32 V | not run | not run |
+  | PMOS 0.15/0.5 um | 0.50 V | 1.609 / 1.623 V | 0.9308 / 0.9304 V |
+  | PMOS 1/0.5 um (doc/attempts/bank_third_design.patch) | 0.40 V | 1.466 / 1.467 V | 0.9223 / 0.9229 V |
+
+  The diode makes the rail steady (VDC within 0.06 % between the windows) and returns the excess to VDC,
+  but at tt the feed is limited only by the pump, so MK carries microamps that the pump draws from the
+  RF. A 1/0.5 um diode holds VSW near 1.47 V and costs about 1.5 % of VDC at the PCE point; a weaker one
+  lets VSW reach 1.62 V. At slow_cold the same 1/0.5 um diode leaves VSW only 0.40 V above VDC, so the
+  bank bench at slow_cold gave q_min 98.6 at VDC 0.514 V (VSW 0.919 V), with on_min 99.94 %, and VSW 1.57
+  and 1.63 V at VDC 1.06 and 1.33 V. Cause: a diode that holds VSW under 1.5 V against the pump at tt also
+  conducts at VDC + 0.4 V at slow_cold. A copy of MK (0.15/0.5 um, drain on X) that throttles the feed
+  by the diode's own current left VSW only 0.28 V above VDC at slow_cold, because nothing but MCB pulls X
+  down there and X floated to 0.28 V. A next cut needs that copy with a pull-down on X that is defined at
+  VDC = 0.5 V at slow_cold, and a stop for VDC above 1.0 V whose nodes settle within the pump's time.
 
 ## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset

@@ -1,10 +1,12 @@
 # Design attempts not adopted
 
 The bank's second design (doc/blocks/crobis_bank.md) is kept here as patches against the product, for
-`patch -p1` from the repository's root, because its rail runs a relaxation cycle at the PCE point:
+`patch -p1` from the repository's root, because its rail runs a relaxation cycle at the PCE point.
+The third design, which bounds the rail with a diode into VDC, is kept the same way:
 
 | patch | what |
 |---|---|
 | bank_second_design.patch | xschem/crobis_bank.sch and bench/bank.sp of the second design |
 | bank_second_design_layout.patch | layout/ redrawn for it (signoff/core.toml passed on it: 131.1 x 110.0 um) |
 | bank_gate_on_vdc.patch | its planted circuit fault (a deliberate test bug), for patch -p1 on top of the first patch |
+| bank_third_design.patch | xschem/crobis_bank.sch and bench/bank.sp of the bank's third design, whose rail is bounded by a diode into VDC: steady at the PCE point, but the pump's excess through the diode costs about 2 pp of PCE at tt, and q_min is 98.6 at slow_cold (doc/failures.md, crobis_bank) |
