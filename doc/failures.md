@@ -97,7 +97,7 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   9 um HS left the overshoot at 1.57 V (ideal 1.05 V peak, tt). Cause: X and X2 integrate differences of
   nA on several fF, and the stack nodes, each loaded by 0.15/40 um gates, settle in microseconds at those
   currents, so the proportional loop is slow. VDC follows VSW through the switch's on-resistance.
-- **Attempt 3 bounded by one diode into VDC: steady, but the pump's excess costs PCE (not adopted).**
+- **Attempt 3 bounded by one diode into VDC: steady, but the rail misses both ends (not adopted).**
   MK (PMOS diode from VSW to VDC) replaces MK1/MK2, MU (1/0.13 um) is gated by X alone, X is held low by
   CX (2 x 2 um), MCA is 0.15/16 um so the stop lies above the diode's level, and MSW is 30 um. Hand runs
   as above (VSW less VDC at slow_cold, 0.8 V peak ideal source; PCE point at tt, whole macro):
@@ -109,16 +109,20 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   | PMOS 0.15/0.5 um | 0.50 V | 1.609 / 1.623 V | 0.9308 / 0.9304 V |
   | PMOS 1/0.5 um (doc/attempts/bank_third_design.patch) | 0.40 V | 1.466 / 1.467 V | 0.9223 / 0.9229 V |
 
-  The diode makes the rail steady (VDC within 0.06 % between the windows) and returns the excess to VDC,
-  but at tt the feed is limited only by the pump, so MK carries microamps that the pump draws from the
-  RF. A 1/0.5 um diode holds VSW near 1.47 V and costs about 1.5 % of VDC at the PCE point; a weaker one
-  lets VSW reach 1.62 V. At slow_cold the same 1/0.5 um diode leaves VSW only 0.40 V above VDC, so the
-  bank bench at slow_cold gave q_min 98.6 at VDC 0.514 V (VSW 0.919 V), with on_min 99.94 %, and VSW 1.57
-  and 1.63 V at VDC 1.06 and 1.33 V. Cause: a diode that holds VSW under 1.5 V against the pump at tt also
-  conducts at VDC + 0.4 V at slow_cold. A copy of MK (0.15/0.5 um, drain on X) that throttles the feed
-  by the diode's own current left VSW only 0.28 V above VDC at slow_cold, because nothing but MCB pulls X
-  down there and X floated to 0.28 V. A next cut needs that copy with a pull-down on X that is defined at
-  VDC = 0.5 V at slow_cold, and a stop for VDC above 1.0 V whose nodes settle within the pump's time.
+  The diode has no memory, so the rail is steady, and it returns the pump's excess to VDC. With the
+  1/0.5 um diode the pce bench at tt in band 0 landed without repeating its long run (VDC drift 0.065 %,
+  bootstrap nodes 0.61 mV) at 70.61 % against the first design's 70.71 % (CI's run in README), with VSW at 1.49 V (`signoff sim
+  signoff/crobis.toml pce --corner tt --at band=0 -j 2 --out build/signoff/pce3_tt_b0`). At a fixed source
+  level VDC is lower than with MK1/MK2, but the pins also take less power, so PCE hardly moves. The bank
+  bench at slow_cold gave q_min 98.6 at VDC 0.514 V (VSW 0.919 V) with on_min 99.94 %, and VSW 1.57 and
+  1.63 V at VDC 1.06 and 1.33 V (`signoff sim signoff/crobis.toml bank --corner slow_cold -j 2 --out
+  build/signoff/bank3_sc`). Cause: at tt the feed is limited only by the pump, so a diode that holds VSW
+  under 1.5 V there also conducts at VDC + 0.4 V at slow_cold, and above VDC = 1.0 V the diode's level is
+  over the switch's 1.5 V while the raised stop has not yet acted. A copy of MK (0.15/0.5 um, drain on X)
+  that throttles the feed by the diode's own current left VSW only 0.28 V above VDC at slow_cold, because
+  nothing but MCB pulls X down there and X floated to 0.28 V. A next cut needs that copy with a pull-down
+  on X that is defined at VDC = 0.5 V at slow_cold, and a stop for VDC above 1.0 V whose nodes settle
+  within the pump's time.
 
 ## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
