@@ -82,21 +82,24 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **The bank bench's loop lost its values.** signoff sim, bank, slow_cold: "vector vdc_v_{a} is not
   available". Cause: ngspice substitutes {$x} in let and meas names but not inside an if expression.
   Fix: each pass copies its values to fixed names (q, on, vdc_now) before the comparison.
-- **Bank rail, attempt 3 as first cut: no start at slow_cold.** The second design without CA, CX, CEN,
-  MIP and MIN: MU a 20:1 PMOS mirror of MDX, the diode load of the comparison node X, and a start feed
-  MUB (0.15/2) gated by X2, where a doubled copy of stack A meets a copy of MB1. bank bench at slow_cold:
-  q_min 1.20, on_min 6.6 % (VSW 0.24 V at VDC 0.517 V). Hand run of the whole macro at the PCE point (tt,
-  band 0, link source 0.2 V peak, 6 us): VSW 0.28 V, IN -0.27 V, VDC 0.52 V. Cause: below about 0.7 V on
-  VSW both stacks carry pA, so MDX gives MU nothing to mirror, and X2 floats up with VSW and leaves MUB
-  off (source-gate 0.27 V). The pump then pulls IN below VSS.
-- **Attempt 3 with a start cap on X2: the rail winds up and creeps.** CX2 (2 x 2 um) holds X2 low and
-  MUB is 1/0.13 um. Core with a 0.8 V peak ideal source at slow_cold (hand run, 3 us): VSW 1.14 V at
-  VDC 0.514 V. Whole macro at the PCE point as above: VSW overshoots to 1.57 V at 0.4 us, X winds up to
-  1.39 V, VSW sags to 1.09 V at 2.3 us and creeps to 1.30 V by 6 us, and VDC is 0.9359 V over 2.9 to 3 us
-  against 0.9373 V over 5.9 to 6 us (0.15 %, over the pce bench's 0.1 %). A PMOS diode from X to VDC and a
-  9 um HS left the overshoot at 1.57 V (ideal 1.05 V peak, tt). Cause: X and X2 integrate differences of
-  nA on several fF, and the stack nodes, each loaded by 0.15/40 um gates, settle in microseconds at those
-  currents, so the proportional loop is slow. VDC follows VSW through the switch's on-resistance.
+- **Bank rail, attempt 3 as first cut: no start at slow_cold.** The second design without CA, CX, CEN, MIP
+  and MIN: MU a 20:1 PMOS mirror of MDX, the diode load of the comparison node X, and a start feed MUB
+  (0.15/2) gated by X2, where a doubled copy of stack A meets a copy of MB1. bank bench at slow_cold
+  (`signoff sim signoff/crobis.toml bank --corner slow_cold -j 2 --out build/signoff/bank_sc`): q_min
+  1.20, on_min 6.6 % (VSW 0.24 V at VDC 0.517 V). Hand run of the whole macro at the PCE point (tt, band
+  0, link source 0.2 V peak, 6 us): VSW 0.28 V, IN -0.27 V, VDC 0.52 V. Cause: below about 0.7 V on VSW
+  both stacks carry pA, so MDX gives MU nothing to mirror, and X2 floats up with VSW and leaves MUB off
+  (source-gate 0.27 V). The pump then pulls IN below VSS.
+- **Attempt 3 with a start cap on X2: the rail winds up and creeps.** CX2 (2 x 2 um) holds X2 low and MUB
+  is 1/0.13 um. Hand runs (tools/handsim) use the bank bench's core and ideal source at one peak, or the
+  pce bench's macro and link at a fixed source. Core with a 0.8 V peak ideal source at slow_cold (3 us):
+  VSW 1.14 V at VDC 0.514 V. Whole macro at the PCE point as above: VSW overshoots to 1.57 V at 0.4 us, X
+  winds up to 1.39 V, VSW sags to 1.09 V at 2.3 us and creeps to 1.30 V by 6 us, and VDC is 0.9359 V over
+  2.9 to 3 us against 0.9373 V over 5.9 to 6 us (0.15 %, over the pce bench's 0.1 %). A PMOS diode from X
+  to VDC and a 9 um HS left the overshoot at 1.57 V (ideal 1.05 V peak, tt). Cause: X and X2 integrate
+  differences of nA on several fF, and the stack nodes, each loaded by 0.15/40 um gates, settle in
+  microseconds at those currents, so the proportional loop is slow. VDC follows VSW through the switch's
+  on-resistance.
 - **Attempt 3 bounded by one diode into VDC: steady, but the rail misses both ends (not adopted).**
   MK (PMOS diode from VSW to VDC) replaces MK1/MK2, MU (1/0.13 um) is gated by X alone, X is held low by
   CX (2 x 2 um), MCA is 0.15/16 um so the stop lies above the diode's level, and MSW is 30 um. Hand runs
@@ -109,20 +112,37 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   | PMOS 0.15/0.5 um | 0.50 V | 1.609 / 1.623 V | 0.9308 / 0.9304 V |
   | PMOS 1/0.5 um (doc/attempts/bank_third_design.patch) | 0.40 V | 1.466 / 1.467 V | 0.9223 / 0.9229 V |
 
-  The diode has no memory, so the rail is steady, and it returns the pump's excess to VDC. With the
-  1/0.5 um diode the pce bench at tt in band 0 landed without repeating its long run (VDC drift 0.065 %,
-  bootstrap nodes 0.61 mV) at 70.61 % against the first design's 70.71 % (CI's run in README), with VSW at 1.49 V (`signoff sim
-  signoff/crobis.toml pce --corner tt --at band=0 -j 2 --out build/signoff/pce3_tt_b0`). At a fixed source
-  level VDC is lower than with MK1/MK2, but the pins also take less power, so PCE hardly moves. The bank
-  bench at slow_cold gave q_min 98.6 at VDC 0.514 V (VSW 0.919 V) with on_min 99.94 %, and VSW 1.57 and
-  1.63 V at VDC 1.06 and 1.33 V (`signoff sim signoff/crobis.toml bank --corner slow_cold -j 2 --out
-  build/signoff/bank3_sc`). Cause: at tt the feed is limited only by the pump, so a diode that holds VSW
-  under 1.5 V there also conducts at VDC + 0.4 V at slow_cold, and above VDC = 1.0 V the diode's level is
-  over the switch's 1.5 V while the raised stop has not yet acted. A copy of MK (0.15/0.5 um, drain on X)
-  that throttles the feed by the diode's own current left VSW only 0.28 V above VDC at slow_cold, because
-  nothing but MCB pulls X down there and X floated to 0.28 V. A next cut needs that copy with a pull-down
-  on X that is defined at VDC = 0.5 V at slow_cold, and a stop for VDC above 1.0 V whose nodes settle
-  within the pump's time.
+  The diode has no memory, so the rail is steady, and it returns the pump's excess to VDC. With the 1/0.5
+  um diode the pce bench at tt in band 0 landed without repeating its long run (VDC drift 0.065 %,
+  bootstrap nodes 0.61 mV) at 70.61 % against the first design's 70.71 % (CI's run in README), with VSW at
+  1.49 V (`signoff sim signoff/crobis.toml pce --corner tt --at band=0 -j 2 --out
+  build/signoff/pce3_tt_b0`). At a fixed source level VDC is lower than with MK1/MK2, but the pins also
+  take less power, so PCE hardly moves. The bank bench at slow_cold gave q_min 98.6 at VDC 0.514 V (VSW
+  0.919 V) with on_min 99.94 %, and VSW 1.57 and 1.63 V at VDC 1.06 and 1.33 V (`signoff sim
+  signoff/crobis.toml bank --corner slow_cold -j 2 --out build/signoff/bank3_sc`). The start bench
+  (`signoff sim signoff/crobis.toml start --corner C -j 2 --out build/signoff/start3_C`) gave, in band 0
+  and band 1: t90 1012.5 and 224.9 ns, final_match 0.13 and 0.09 %, vdc_final 0.738 and 0.712 V at tt; at
+  slow_cold band 0 the cold run stalled at 0.395 V against the warm run's 0.621 V (no t90), with VSW at
+  0.47 to 0.53 V, and band 1 gave t90 117.6 ns, final_match 0.96 % and vdc_final 0.578 V. In band 1 the
+  switch gate stayed below 0.18 V at both corners. The idle bench at tt (`signoff sim signoff/crobis.toml
+  idle --corner tt -j 2 --out build/signoff/idle3_tt`) gave i_rest_na 21.3 and 21.9 nA. The slow_cold
+  stall, rerun by hand with more nodes saved: X stays at 0.03 V, so MU is fully on, yet IN stays at -0.04
+  to -0.09 V, because MU's source-gate voltage is only VDC (0.35 to 0.50 V), under the PMOS threshold at
+  slow_cold. The pump then works from VSS and gives 0.47 to 0.53 V, so the switch stays near its threshold
+  and band 0 detunes. The bank bench hides this, since its ideal source lifts VDC to 0.514 V whatever the
+  switch does. Cause of the rail's levels: at tt the feed is limited only by the pump, so a diode that
+  holds VSW under 1.5 V there also conducts at VDC + 0.4 V at slow_cold, and above VDC = 1.0 V the diode's
+  level is over the switch's 1.5 V while the raised stop has not yet acted. A copy of MK (0.15/0.5 um,
+  drain on X) that throttles the feed by the diode's own current left VSW only 0.28 V above VDC at
+  slow_cold, because nothing but MCB pulls X down there and X floated to 0.28 V. A next cut needs that
+  copy with a pull-down on X that is defined at VDC = 0.5 V at slow_cold, a feed whose gate drive comes
+  from VSW rather than from VDC (the second design's NMOS follower), and a stop for VDC above 1.0 V whose
+  nodes settle within the pump's time. Tank of this design (hand runs: ideal 1.1 V peak across the pins,
+  VDC held at 0.9 V, tt, quadrature part of the pin current's fundamental over 3.1 to 3.2 us): CF 9.67 um
+  and CS 10.78 um give 396.0 and 351.5 fF in bands 0 and 1 against 396.6 and 344.8 fF for the first design
+  in the same runs, and CF 9.56 um with CS 11.22 um give 396.9 and 345.7 fF. Against the first design's CF
+  10 um and CS 9.3 um that trim is -13.0 fF on each CF and +59.4 fF on each CS. The same method reads the
+  first design 22 fF above the figures in doc/blocks/crobis_bank.md, so only differences are quoted.
 
 ## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
