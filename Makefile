@@ -68,15 +68,15 @@ signoff: netlist decks layout
 	@for c in $(CONFIGS); do echo "== signoff run $$c =="; signoff run $$c || exit 1; done
 
 # The typical-corner demo: PCE and VCR in both bands, through signoff's own benches.
-demo: netlist decks
+demo: netlist decks layout
 	signoff sim signoff/crobis.toml pce --corner tt
 	signoff sim signoff/crobis.toml vcr --corner tt
 
 # The design benches at one corner (CORNER=tt by default).
-design: netlist decks
+design: netlist decks layout
 	for b in rect bank lim; do signoff sim signoff/crobis.toml $$b --corner $(CORNER); done
 
-sim: netlist decks
+sim: netlist decks layout
 	signoff sim signoff/crobis.toml $(BENCH) --corner $(CORNER)
 
 # Outside CI: each block's shortest bench at the corner crossings, and the bridge's mismatch at tt.

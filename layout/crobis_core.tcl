@@ -338,12 +338,12 @@ column VDC -61.8 19.2 up
 set yc 48.1
 cap CP 12 -53.8 $yc
 cap CN 12 -39.6 $yc
-cap CF 10 -26.4 $yc
-cap CS 9.3 -14.55 $yc
+cap CF 9.03 -26.4 $yc
+cap CS 9.84 -14.55 $yc
 cap_down CP 12 -53.8 $yc GP -55.0 B -50.0
 cap_down CN 12 -39.6 $yc GN -36.5 B -43.0
-cap_down CF 10 -26.4 $yc B -29.5 A -23.5
-cap_down CS 9.3 -14.55 $yc SW -17.5 A -12.0
+cap_down CF 9.03 -26.4 $yc B -29.5 A -23.5
+cap_down CS 9.84 -14.55 $yc SW -17.5 A -12.0
 
 # half tracks: the RFP pair reaches the axis for the crossing
 land A -1.5

@@ -10,19 +10,19 @@ C {iopin.sym} -400 -320 0 0 {name=p3 lab=BAND}
 C {iopin.sym} -400 -280 0 0 {name=p4 lab=VDC}
 C {iopin.sym} -400 -240 0 0 {name=p5 lab=VSS}
 T {crobis_bank: fixed cap_cmim across the pins plus a switched pair CS1-MSW-CS2; the switch gate comes from an RF-derived rail VSW selected by BAND (low = 402 MHz, switch on).} -400 -480 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF1 w=10u l=10u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CF1 w=9.03u l=9.03u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=RFP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=RFN}
-T {CF1: half of the fixed tank C (0.15 pF); with CF2 anti-parallel, so each pin sees the same plate} -60 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CF2 w=10u l=10u model=cap_cmim spiceprefix=X}
+T {CF1: half of the fixed tank C (0.124 pF, 9.03 um: the drawn core's wiring gives the rest back); with CF2 anti-parallel, so each pin sees the same plate} -60 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=CF2 w=9.03u l=9.03u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l3 lab=RFN}
 C {lab_pin.sym} 200 30 0 1 {name=l4 lab=RFP}
 T {CF2: other half of the fixed C, plates swapped} 140 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS1 w=9.3u l=9.3u model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=CS1 w=9.84u l=9.84u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l5 lab=RFP}
 C {lab_pin.sym} 400 30 0 1 {name=l6 lab=SWA}
-T {CS1: switched cap, 0.13 pF; CS1 and CS2 in series add 0.065 pF at 402 MHz (16.6 % of the 434 MHz tank)} 340 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS2 w=9.3u l=9.3u model=cap_cmim spiceprefix=X}
+T {CS1: switched cap, 0.147 pF (9.84 um); CS1 and CS2 in series add the band step at 402 MHz (16.6 % of the 434 MHz tank) on the drawn core} 340 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CS2 w=9.84u l=9.84u model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l7 lab=RFN}
 C {lab_pin.sym} 600 30 0 1 {name=l8 lab=SWB}
 T {CS2: as CS1 on RFN} 540 45 0 0 0.15 0.15 {}
