@@ -77,6 +77,28 @@ The schematic gives 77.22 % and 77.17 % on the same bench
 wiring capacitance on the four gate nodes (about 12 fF each, mostly to VSS and VDC). The margin over
 75 % is small.
 
+## Tank
+
+The drawn core adds capacitance on the RF pins that the schematic does not carry: wiring of about 25 fF
+a pin to VSS, 10 fF to VDC and 6 fF between the pins, and the bridge devices' drain junctions. The bank's
+fixed cap CF and switched cap CS are therefore sized so that the extracted core presents the same tank
+capacitance between its pins as the schematic core of the bank's first design (CF 10 um, CS 9.3 um), in
+both bands. The schematic and the layout carry the same sizes, so LVS matches, and the schematic core
+alone is now tuned high by the wiring that it does not contain.
+
+`tools/tankcap REFERENCE EXTRACTED` drives the core between its pins with an ideal 1.1 V peak sine at
+tt (VDC held at 0.9 V, BAND tied) and takes C and G from the fundamental of the pin current. The
+extracted netlist is the one that `signoff run signoff/core.toml` leaves in its `netlists` folder.
+
+| netlist | CF, CS (um) | band 0 C (fF) | band 1 C (fF) | band step (fF) | R_in band 0 / 1 (kohm) |
+|---|---|---|---|---|---|
+| schematic, first design (reference) | 10, 9.3 | 397.0 | 345.2 | 51.9 | 14.51 / 15.09 |
+| extracted | 9.03, 10.14 | 401.3 | 344.9 | 56.4 | 15.70 / 16.72 |
+| extracted, adopted | 9.03, 9.84 | 396.7 | 344.5 | 52.2 | 15.79 / 16.72 |
+
+With the 0.39 uH coil the adopted core resonates at 404.6 and 434.2 MHz, against 404.5 and 433.8 MHz
+for the reference. The input resistance of the extracted core is about 9 % higher than the schematic's.
+
 ## Redrawing the rail and selector
 
 `rail_and_selector` owns the band from 1.5 to 15 um between the rings and its local Metal4 tracks (X1,
