@@ -5,7 +5,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 *   i_b1, i_b2 = the currents of CS1 and CS2 into the switch nodes SWA, SWB: C_S d/dt of each cap's voltage;
 *   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
 *   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
-* C_S only scales both powers, so Q does not depend on it (131.2 fF, cap_cmim 9.3 x 9.3 um at cap_typ).
+* C_S only scales both powers, so Q does not depend on it (146.8 fF, cap_cmim 9.84 x 9.84 um at cap_typ).
 * Printed for each peak (suffix _a .. _e): vdc_v_X, vsw_v_X (the switch-gate rail), q_X; and q_min, the
 * lowest Q among the peaks whose VDC is at least 0.5 V (0 if none is: an empty set never passes).
 * An open switch also shows a high Q (C_S in series with the switch's junctions is nearly lossless), so
@@ -16,7 +16,7 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
 .include build/netlist/crobis_core.spice
-.param band=0 vp=1.05 cs=131.2f
+.param band=0 vp=1.05 cs=146.8f
 .param f='band ? 434e6 : 402e6'
 VP SP CM sin(0 {vp/2} {f})
 VN CM RFN sin(0 {vp/2} {f})
@@ -27,7 +27,7 @@ xcore RFP RFN BAND VDC 0 crobis_core
 RL VDC 0 20k
 CL VDC 0 1p
 .control
-let cs_f = 131.2e-15
+let cs_f = 146.8e-15
 * q_min and whether any peak counted: shell variables, since each run makes a new plot
 set qmin = 0
 set onmin = 0
@@ -38,8 +38,8 @@ reset
 tran 24p 3u 0 24p
 let t1 = 3u
 let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
 let vb2 = (v(rfp) - v(rfn))^2
 let ib2s = ib1^2
@@ -67,8 +67,8 @@ reset
 tran 24p 3u 0 24p
 let t1 = 3u
 let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
 let vb2 = (v(rfp) - v(rfn))^2
 let ib2s = ib1^2
@@ -96,8 +96,8 @@ reset
 tran 24p 3u 0 24p
 let t1 = 3u
 let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
 let vb2 = (v(rfp) - v(rfn))^2
 let ib2s = ib1^2
@@ -125,8 +125,8 @@ reset
 tran 24p 3u 0 24p
 let t1 = 3u
 let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
 let vb2 = (v(rfp) - v(rfn))^2
 let ib2s = ib1^2
@@ -154,8 +154,8 @@ reset
 tran 24p 3u 0 24p
 let t1 = 3u
 let t0 = 3u - 40/402e6
-let ib1 = 131.2e-15*deriv(v(rfp) - v(xcore.xbank.swa))
-let ib2 = 131.2e-15*deriv(v(rfn) - v(xcore.xbank.swb))
+let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
+let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
 let vb2 = (v(rfp) - v(rfn))^2
 let ib2s = ib1^2

@@ -164,11 +164,16 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   well, 27 um from its one tap (fix: a second tap). TM1.a slivers beside the 2 um caps' top-plate tabs
   (fix: tabs centred on the plate).
 - **The extracted core detunes the tank.** signoff sim of the pce bench at tt with crobis_core's layout key
-  (not committed): the search needed 0.252 V (band 0) and 0.301 V (band 1) of source for -12 dBm into the
-  pins, a loss of 4.04 and 5.72 dB against 2.23 and 2.49 dB on the schematic (row loss, 3 dB), while PCE
-  rose to 72.5 and 73.4 %. Cause: the layout's wiring capacitance on the RF nodes adds to the fixed bank
-  caps, and the band step shrinks as a share of the larger tank. Fix (open): retune CF and CS against the
-  extracted tank, then give crobis_core its layout key.
+  and the bank at CF 10 um, CS 9.3 um: the search needed 0.252 V (band 0) and 0.301 V (band 1) of source
+  for -12 dBm into the pins, a loss of 4.04 and 5.72 dB against 2.23 and 2.49 dB on the schematic (row
+  loss, 3 dB), while PCE rose to 72.5 and 73.4 %. Cause: the layout adds capacitance on the RF pins
+  (wiring, about 25 fF a pin to VSS and 6 fF between them, and the bridge's drain junctions) on top of
+  the bank's caps. A first retune (CF 9.03 um, CS 10.14 um) centred the tank on the 0.39 uH coil instead
+  of on the schematic's tuning and left the band step 4.5 fF too large (tools/tankcap: 401.3 and 344.9 fF
+  against 397.0 and 345.2 fF). Fix: CF 9.03 um and CS 9.84 um in the schematic and the layout, so the
+  extracted core gives 396.7 and 344.5 fF (doc/blocks/crobis_core_layout.md, Tank). With the layout key,
+  `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` gives PCE 72.15 and
+  74.59 % and a loss of 2.20 and 2.40 dB.
 Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout deck), `--only lvs` and
 `--only spec` on the GDS from `make layout`.
 - **84 via enclosure errors (V1.c1, M2.c1, V2.c1, M3.c1).** Cause: Magic's smallest via area (0.26 um)
