@@ -25,9 +25,10 @@ BAND static, tied to VSS (402 MHz) or VDC (434 MHz); VDC the rectified rail, 0.5
 crobis_core (the bridge and the band bank) is drawn in Magic by `layout/crobis_core.tcl` (`make layout`;
 doc/blocks/crobis_core_layout.md). It measures 131.1 x 94.0 um (12,324 um²) and passes
 `signoff run signoff/core.toml` (DRC in the kit's KLayout deck, LVS, capacitance-only extraction, and
-VCR of the extracted core alone, 75.97 % at tt, in CI's runs on commits b69ea6a and 212c3eb). The whole macro's rows are still judged on the
-schematic with estimated wire loads: with the extracted core the tank is detuned and the loss row fails
-(signoff/pending, core_layout).
+VCR of the extracted core alone, 75.97 % at tt, in CI's runs on commits b69ea6a and 212c3eb). The bank's
+CF and CS are sized for the drawn core's wiring, and signoff/crobis.toml simulates the extracted core in
+every bench. The Results table below is still CI's run of commit b69ea6a, on the schematic with estimated
+wire loads. The extracted core's whole-macro figures run so far are in doc/blocks/crobis_core_layout.md.
 
 ## Results
 

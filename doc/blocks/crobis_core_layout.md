@@ -99,6 +99,19 @@ extracted netlist is the one that `signoff run signoff/core.toml` leaves in its 
 With the 0.39 uH coil the adopted core resonates at 404.6 and 434.2 MHz, against 404.5 and 433.8 MHz
 for the reference. The input resistance of the extracted core is about 9 % higher than the schematic's.
 
+The whole macro with the extracted core (signoff/crobis.toml, limiter and detector from their
+schematics), each figure from the command beside it:
+
+| figure | band 0 | band 1 | command |
+|---|---|---|---|
+| PCE at tt (rows pce_typ, pce) | 72.15 % | 74.59 % | `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` |
+| loss at tt (row loss, at most 3 dB) | 2.20 dB | 2.40 dB | same run |
+| VCR at tt (rows vcr_typ, vcr) | 75.92 % | 75.94 % | `signoff sim signoff/crobis.toml vcr --corner tt -j 2 --out build/signoff/vcr_tt` |
+
+On the schematic with estimated wire loads (CI's run of commit b69ea6a) the same figures were 70.71 and
+72.19 %, 2.23 and 2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
+(core_vcr), so its margin over 75 % is small.
+
 ## Redrawing the rail and selector
 
 `rail_and_selector` owns the band from 1.5 to 15 um between the rings and its local Metal4 tracks (X1,
