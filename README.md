@@ -121,7 +121,7 @@ SIGNOFF OPEN on signoff/crobis.toml, every failure listed in signoff/pending.
 | folder | what |
 |---|---|
 | xschem/ | leaf schematics and symbols: crobis_rect, crobis_bank, crobis_core, crobis_lim, crobis_por |
-| spice/ | top level crobis.spice, estimated wire loads |
+| spice/ | top level crobis.spice, estimated wire load of VDC to the limiter and detector |
 | layout/ | crobis_core.tcl (Magic) and crobis_rail.tcl (the bank's rail and selector) |
 | bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress), the link, the crossings and mismatch configurations |
 | meas/ | the Tcl that measures power, PCE and VCR from raw files (doc/meas.md) |
