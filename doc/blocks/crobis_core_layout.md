@@ -87,7 +87,8 @@ both bands. The schematic and the layout carry the same sizes, so LVS matches, a
 alone is now tuned high by the wiring that it does not contain.
 
 `tools/tankcap REFERENCE EXTRACTED` drives the core between its pins with an ideal 1.1 V peak sine at
-tt (VDC held at 0.9 V, BAND tied) and takes C and G from the fundamental of the pin current. The
+tt (VDC held at 0.9 V, BAND tied) and takes C and G from the fundamental of the pin current
+(`-corner slow_cold` or `fast_hot` for the other corners). The
 extracted netlist is the one that `signoff run signoff/core.toml` leaves in its `netlists` folder.
 
 | netlist | CF, CS (um) | band 0 C (fF) | band 1 C (fF) | band step (fF) | R_in band 0 / 1 (kohm) |
@@ -107,10 +108,17 @@ schematics), each figure from the command beside it:
 | PCE at tt (rows pce_typ, pce) | 72.15 % | 74.59 % | `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` |
 | loss at tt (row loss, at most 3 dB) | 2.20 dB | 2.40 dB | same run |
 | VCR at tt (rows vcr_typ, vcr) | 75.92 % | 75.94 % | `signoff sim signoff/crobis.toml vcr --corner tt -j 2 --out build/signoff/vcr_tt` |
+| PCE at slow_cold (rows pce, pce_stretch) | 74.48 % | 78.07 % | `signoff sim signoff/crobis.toml pce --corner slow_cold -j 2 --out build/signoff/pce_slow_cold` |
+| loss at slow_cold (not a row) | 3.04 dB | 3.25 dB | same run |
+| PCE at fast_hot (rows pce, pce_stretch) | 64.63 % | 66.21 % | `signoff sim signoff/crobis.toml pce --corner fast_hot -j 2 --out build/signoff/pce_fast_hot` |
+| loss at fast_hot (not a row) | 2.77 dB | 2.62 dB | same run |
 
-On the schematic with estimated wire loads (CI's run of commit b69ea6a) the same figures were 70.71 and
+On the schematic with estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and
 72.19 %, 2.23 and 2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
-(core_vcr), so its margin over 75 % is small.
+(core_vcr), so its margin over 75 % is small. The loss row is judged at tt only. At slow_cold the MIM
+caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
+(`tools/tankcap -corner slow_cold`), against 3.5 % for the schematic core, and the input conductance
+falls to 50.8 and 45.4 uS (schematic 56.0 and 52.2 uS). Both raise the loss above 3 dB there.
 
 ## Redrawing the rail and selector
 
