@@ -118,7 +118,7 @@ On the schematic with estimated wire loads (CI's run of commit b69ea6a) the tt f
 (core_vcr), so its margin over 75 % is small. The loss row is judged at tt only. At slow_cold the MIM
 caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
 (`tools/tankcap -corner slow_cold`), against 3.5 % for the schematic core, and the input conductance
-falls to 50.8 and 45.4 uS (schematic 56.0 and 52.2 uS). Both raise the loss above 3 dB there.
+falls to 50.8 and 45.4 uS (schematic 56.0 and 52.2 uS), so the loss there is above 3 dB.
 
 ## Redrawing the rail and selector
 
