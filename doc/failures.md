@@ -173,8 +173,8 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   against 397.0 and 345.2 fF). Fix: CF 9.03 um and CS 9.84 um in the schematic and the layout, so the
   extracted core gives 396.7 and 344.5 fF (doc/blocks/crobis_core_layout.md, Tank). With the layout key,
   `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` gives PCE 72.15 and
-  74.59 % and a loss of 2.20 and 2.40 dB, VCR 75.92 and 75.94 %, and PCE 74.48 and 78.07 % at slow_cold,
-  64.63 and 66.21 % at fast_hot.
+  74.59 % and a loss of 2.20 and 2.40 dB. The vcr bench at tt and the pce bench at slow_cold and fast_hot
+  also meet their rows (figures and commands in the same section).
 Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout deck), `--only lvs` and
 `--only spec` on the GDS from `make layout`.
 - **84 via enclosure errors (V1.c1, M2.c1, V2.c1, M3.c1).** Cause: Magic's smallest via area (0.26 um)
