@@ -112,6 +112,9 @@ schematics), each figure from the command beside it:
 | loss at slow_cold (not a row) | 3.04 dB | 3.25 dB | same run |
 | PCE at fast_hot (rows pce, pce_stretch) | 64.63 % | 66.21 % | `signoff sim signoff/crobis.toml pce --corner fast_hot -j 2 --out build/signoff/pce_fast_hot` |
 | loss at fast_hot (not a row) | 2.77 dB | 2.62 dB | same run |
+| start t90 at slow_cold (row start) | 95.6 ns | 192.6 ns | `signoff sim signoff/crobis.toml start --corner slow_cold -j 2 --out build/signoff/start_slow_cold` |
+| final_match at slow_cold (row final_match, at most 2 %) | 28.3 % | 0.09 % | same run |
+| vdc_final at slow_cold (row vdc_final, at least 0.5 V) | 0.412 V | 0.669 V | same run |
 
 On the schematic with estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and
 72.19 %, 2.23 and 2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
@@ -119,6 +122,8 @@ On the schematic with estimated wire loads (CI's run of commit b69ea6a) the tt f
 caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
 (`tools/tankcap -corner slow_cold`), against 3.5 % for the schematic core, and the input conductance
 falls to 50.8 and 45.4 uS (schematic 56.0 and 52.2 uS), so the loss there is above 3 dB.
+The band-0 start at slow_cold stalls as on the schematic (rows bank_q, final_match, vdc_final), a little
+lower (0.412 against 0.436 V), so its t90 of 95.6 ns is that of the stall.
 
 ## Redrawing the rail and selector
 
