@@ -116,7 +116,9 @@ schematics), each figure from the command beside it:
 | final_match at slow_cold (row final_match, at most 2 %) | 28.3 % | 0.09 % | same run |
 | vdc_final at slow_cold (row vdc_final, at least 0.5 V) | 0.412 V | 0.669 V | same run |
 
-On the schematic with estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and
+The pce and vcr runs at tt, repeated with the pce and vcr benches of commit 8cce41d (`--out
+build/signoff/pce_tt_m`, `vcr_tt_m`), gave the same figures to 0.01 pp. On the schematic with
+estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and
 72.19 %, 2.23 and 2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
 (core_vcr), so its margin over 75 % is small. The loss row is judged at tt only. At slow_cold the MIM
 caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
