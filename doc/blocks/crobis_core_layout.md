@@ -88,8 +88,8 @@ alone is now tuned high by the wiring that it does not contain.
 
 `tools/tankcap REFERENCE EXTRACTED` drives the core between its pins with an ideal 1.1 V peak sine at
 tt (VDC held at 0.9 V, BAND tied) and takes C and G from the fundamental of the pin current
-(`-corner slow_cold` or `fast_hot` for the other corners). The
-extracted netlist is the one that `signoff run signoff/core.toml` leaves in its `netlists` folder.
+(`-corner slow_cold` or `fast_hot` for the other corners). The extracted netlist is the one that
+`signoff run signoff/core.toml` leaves in its `netlists` folder.
 
 | netlist | CF, CS (um) | band 0 C (fF) | band 1 C (fF) | band step (fF) | R_in band 0 / 1 (kohm) |
 |---|---|---|---|---|---|
@@ -98,7 +98,7 @@ extracted netlist is the one that `signoff run signoff/core.toml` leaves in its 
 | extracted, adopted | 9.03, 9.84 | 396.7 | 344.5 | 52.2 | 15.79 / 16.72 |
 
 With the 0.39 uH coil the adopted core resonates at 404.6 and 434.2 MHz, against 404.5 and 433.8 MHz
-for the reference. The input resistance of the extracted core is about 9 % higher than the schematic's.
+for the reference. The input resistance of the extracted core is 9 to 11 % higher than the schematic's.
 
 The whole macro with the extracted core (signoff/crobis.toml, limiter and detector from their
 schematics), each figure from the command beside it:
@@ -118,8 +118,8 @@ schematics), each figure from the command beside it:
 
 The pce and vcr runs at tt, repeated with the pce and vcr benches of commit 8cce41d (`--out
 build/signoff/pce_tt_m`, `vcr_tt_m`), gave the same figures to 0.01 pp. On the schematic with
-estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and
-72.19 %, 2.23 and 2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
+estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and 72.19 %, 2.23 and
+2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
 (core_vcr), so its margin over 75 % is small. The loss row is judged at tt only. At slow_cold the MIM
 caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
 (`tools/tankcap -corner slow_cold`), against 3.5 % for the schematic core, and the input conductance
