@@ -108,6 +108,8 @@ schematics), each figure from the command beside it:
 | PCE at tt (rows pce_typ, pce) | 72.15 % | 74.59 % | `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` |
 | loss at tt (row loss, at most 3 dB) | 2.20 dB | 2.40 dB | same run |
 | VCR at tt (rows vcr_typ, vcr) | 75.92 % | 75.94 % | `signoff sim signoff/crobis.toml vcr --corner tt -j 2 --out build/signoff/vcr_tt` |
+| VCR at slow_cold (row vcr, at least 65 %) | 72.30 % | 72.36 % | `signoff sim signoff/crobis.toml vcr --corner slow_cold -j 2 --out build/signoff/vcr_slow_cold` |
+| VCR at fast_hot (row vcr) | 77.97 % | 78.00 % | `signoff sim signoff/crobis.toml vcr --corner fast_hot -j 2 --out build/signoff/vcr_fast_hot` |
 | PCE at slow_cold (rows pce, pce_stretch) | 74.48 % | 78.07 % | `signoff sim signoff/crobis.toml pce --corner slow_cold -j 2 --out build/signoff/pce_slow_cold` |
 | loss at slow_cold (not a row) | 3.04 dB | 3.25 dB | same run |
 | PCE at fast_hot (rows pce, pce_stretch) | 64.63 % | 66.21 % | `signoff sim signoff/crobis.toml pce --corner fast_hot -j 2 --out build/signoff/pce_fast_hot` |
