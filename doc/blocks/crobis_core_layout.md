@@ -77,6 +77,58 @@ The schematic gives 77.22 % and 77.17 % on the same bench
 wiring capacitance on the four gate nodes (about 12 fF each, mostly to VSS and VDC). The margin over
 75 % is small.
 
+## Tank
+
+The drawn core adds capacitance on the RF pins that the schematic does not carry: wiring of about 25 fF
+a pin to VSS, 10 fF to VDC and 6 fF between the pins, and the bridge devices' drain junctions. The bank's
+fixed cap CF and switched cap CS are therefore sized so that the extracted core presents the same tank
+capacitance between its pins as the schematic core of the bank's first design (CF 10 um, CS 9.3 um), in
+both bands. The schematic and the layout carry the same sizes, so LVS matches, and the schematic core
+alone is now tuned high by the wiring that it does not contain.
+
+`tools/tankcap REFERENCE EXTRACTED` drives the core between its pins with an ideal 1.1 V peak sine at
+tt (VDC held at 0.9 V, BAND tied) and takes C and G from the fundamental of the pin current
+(`-corner slow_cold` or `fast_hot` for the other corners). The extracted netlist is the one that
+`signoff run signoff/core.toml` leaves in its `netlists` folder.
+
+| netlist | CF, CS (um) | band 0 C (fF) | band 1 C (fF) | band step (fF) | R_in band 0 / 1 (kohm) |
+|---|---|---|---|---|---|
+| schematic, first design (reference) | 10, 9.3 | 397.0 | 345.2 | 51.9 | 14.51 / 15.09 |
+| extracted | 9.03, 10.14 | 401.3 | 344.9 | 56.4 | 15.70 / 16.72 |
+| extracted, adopted | 9.03, 9.84 | 396.7 | 344.5 | 52.2 | 15.79 / 16.72 |
+
+With the 0.39 uH coil the adopted core resonates at 404.6 and 434.2 MHz, against 404.5 and 433.8 MHz
+for the reference. The input resistance of the extracted core is 9 to 11 % higher than the schematic's.
+
+The whole macro with the extracted core (signoff/crobis.toml, limiter and detector from their
+schematics), each figure from the command beside it:
+
+| figure | band 0 | band 1 | command |
+|---|---|---|---|
+| PCE at tt (rows pce_typ, pce) | 72.15 % | 74.59 % | `signoff sim signoff/crobis.toml pce --corner tt -j 2 --out build/signoff/pce_tt` |
+| loss at tt (row loss, at most 3 dB) | 2.20 dB | 2.40 dB | same run |
+| VCR at tt (rows vcr_typ, vcr) | 75.92 % | 75.94 % | `signoff sim signoff/crobis.toml vcr --corner tt -j 2 --out build/signoff/vcr_tt` |
+| VCR at slow_cold (row vcr, at least 65 %) | 72.30 % | 72.36 % | `signoff sim signoff/crobis.toml vcr --corner slow_cold -j 2 --out build/signoff/vcr_slow_cold` |
+| VCR at fast_hot (row vcr) | 77.97 % | 78.00 % | `signoff sim signoff/crobis.toml vcr --corner fast_hot -j 2 --out build/signoff/vcr_fast_hot` |
+| PCE at slow_cold (rows pce, pce_stretch) | 74.48 % | 78.07 % | `signoff sim signoff/crobis.toml pce --corner slow_cold -j 2 --out build/signoff/pce_slow_cold` |
+| loss at slow_cold (not a row) | 3.04 dB | 3.25 dB | same run |
+| PCE at fast_hot (rows pce, pce_stretch) | 64.63 % | 66.21 % | `signoff sim signoff/crobis.toml pce --corner fast_hot -j 2 --out build/signoff/pce_fast_hot` |
+| loss at fast_hot (not a row) | 2.77 dB | 2.62 dB | same run |
+| start t90 at slow_cold (row start) | 95.6 ns | 192.6 ns | `signoff sim signoff/crobis.toml start --corner slow_cold -j 2 --out build/signoff/start_slow_cold` |
+| final_match at slow_cold (row final_match, at most 2 %) | 28.3 % | 0.09 % | same run |
+| vdc_final at slow_cold (row vdc_final, at least 0.5 V) | 0.412 V | 0.669 V | same run |
+
+The pce and vcr runs at tt, repeated with the pce and vcr benches of commit 8cce41d (`--out
+build/signoff/pce_tt_m`, `vcr_tt_m`), gave the same figures to 0.01 pp. On the schematic with
+estimated wire loads (CI's run of commit b69ea6a) the tt figures were 70.71 and 72.19 %, 2.23 and
+2.49 dB, and 77.15 and 77.12 %. VCR loses about 1.2 pp, as on the core alone
+(core_vcr), so its margin over 75 % is small. The loss row is judged at tt only. At slow_cold the MIM
+caps are 10 % larger (cap_wcs), so the tank sits 3.0 % below the band centres
+(`tools/tankcap -corner slow_cold`), against 3.5 % for the schematic core, and the input conductance
+falls to 50.8 and 45.4 uS (schematic 56.0 and 52.2 uS), so the loss there is above 3 dB.
+The band-0 start at slow_cold stalls as on the schematic (rows bank_q, final_match, vdc_final), a little
+lower (0.412 against 0.436 V), so its t90 of 95.6 ns is that of the stall.
+
 ## Redrawing the rail and selector
 
 `rail_and_selector` owns the band from 1.5 to 15 um between the rings and its local Metal4 tracks (X1,
