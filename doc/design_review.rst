@@ -169,3 +169,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - tests/faults/cap_wrong_track.patch, a [[fault]] of signoff/core.toml
      - LVS of signoff/core.toml
      - caught: faults passed in CI's runs of signoff/core.toml (commits b69ea6a and 212c3eb)
+   * - F3
+     - planted: the selector's pull-down MSN takes its gate from VDC instead of BAND (schematic and layout)
+     - high
+     - tests/faults/selector_gate_on_vdc.patch, a [[fault]] of signoff/crobis.toml aimed at row select_on
+     - select bench (bench/select.sp), row select_on
+     - a patched copy gave pass_pct 0.61 to 1.22 % at the three corners against 99.999 to 100.01 % on the
+       product, LVS matching on the copy (signoff sim and signoff run --only lvs,drc of signoff/core.toml)

@@ -84,3 +84,20 @@ on_min 67.8 % at slow_cold, from the same bank command on a patched copy.
   above it. The rail stops near 1.4 V, so above VDC = 1.0 V it is less than VDC + 0.4 V.
 - At 0 dBm, where the limiter does not yet hold VDC, the pump's IN node falls below VSS and the pump
   devices see the whole swing.
+
+## Selector check (the product's first design)
+
+The select bench (`bench/select.sp`) drives crobis_core alone with an ideal 1.1 V peak across the pins,
+VDC held at 0.9 V and BAND tied, for 0.5 us, and reads the switch gate and the rail over the last 40
+cycles. Row select_on wants the gate within 90 % of the rail in band 0, row select_off wants it at most
+0.2 V in band 1 (R16). `signoff sim signoff/crobis.toml select --corner tt,slow_cold,fast_hot -j 3` on
+the extracted core:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| band 0: VSW, switch gate (V) | 0.977, 0.977 | 0.907, 0.907 | 1.022, 1.022 |
+| band 0: pass_pct (%) | 100 | 100.01 | 99.999 |
+| band 1: switch gate (V) | 2.2e-5 | 5.4e-5 | 1.0e-5 |
+
+Each run takes about 12 s. The planted fault `tests/faults/selector_gate_on_vdc.patch` (MSN's gate on
+VDC in the schematic and the layout) gives pass_pct 0.61 to 1.22 % in band 0 on a patched copy.
