@@ -1,6 +1,7 @@
 # Writes the pgood deck (make runs it into build/bench/pgood.sp):
 #   tclsh bench/pgood.tcl OUT [TMAX]
-# TMAX is the largest time step (default 200 ns). Every corner of the waveform is a breakpoint and
+# TMAX is the largest time step (default 100 ns; one slow_cold sample on the extracted core stopped
+# with 'timestep too small' at 200 ns). Every corner of the waveform is a breakpoint and
 # PGOOD's edges set their own steps, so a coarse TMAX does not move the slow ramp's thresholds.
 #
 # VDC is a PWL (ramps and holds) plus one analytic term a decay. A decay sampled into the PWL puts a
@@ -8,7 +9,7 @@
 
 lassign $argv out tmax
 if {$out eq ""} { error "usage: tclsh bench/pgood.tcl OUT \[TMAX\]" }
-if {$tmax eq ""} { set tmax 200e-9 }
+if {$tmax eq ""} { set tmax 100e-9 }
 
 set tau 100e-9
 set vtop 1.2

@@ -34,11 +34,12 @@ set vc [vec $cold v(vdc)]
 lassign [window $tc $f 40] a b
 set vcold [mean $tc $vc $a $b]
 set t90 [cross $tc $vc [expr {0.9 * $vwarm}] rise]
+# a start that never reaches 90 % prints no t90, so row start fails there, and the other figures still tell
 if {$t90 eq ""} {
-    puts stderr [format "start: VDC never reached 90 %% of the warm run's %.4f V (cold run ends at %.4f V)" $vwarm $vcold]
-    exit 1
+    puts [format "start: VDC never reached 90 %% of the warm run's %.4f V (cold run ends at %.4f V)" $vwarm $vcold]
+} else {
+    ::crobis::bench::say t90_ns [expr {$t90 * 1e9}]
 }
-::crobis::bench::say t90_ns [expr {$t90 * 1e9}]
 ::crobis::bench::say final_match_pct [expr {100.0 * abs($vcold - $vwarm) / $vwarm}]
 ::crobis::bench::say vdc_final_v $vwarm
 # PGOOD is asserted while V(PGOOD) > 0.5 V(VDC), judged where VDC >= 0.2 V.

@@ -2,7 +2,7 @@ Crobis design review
 ====================
 
 One table holds every finding of the plan's reviews (R1 to R18), the four cases of the second review
-(C1 to C4) and each planted fault (F1, F2). Severity is high where a row of the specification fails or the
+(C1 to C4) and each planted fault (F1 to F3). Severity is high where a row of the specification fails or the
 macro does not start, medium where a budget or the judgement of a row is at stake, and low otherwise.
 Status names the run behind it: "CI" is the whole ``signoff run`` of the README's results table, and
 ``signoff sim`` runs are named with their bench and corner.
@@ -59,8 +59,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - switch gate from an RF-pumped rail VSW that leads VDC
      - bank bench, rows bank_q and bank_on at slow_cold; start bench
-     - open: the product's first design gives q_min 1.02, on_min 41.4 % at slow_cold (CI); the second
-       design reached 110.2 and 99.93 % (signoff sim) but was not adopted (its rail's relaxation cycle)
+     - open after three attempts: the product's first design gives q_min 1.02, on_min 41.4 % at
+       slow_cold (CI); the second design reached 110.2 and 99.93 % but its rail runs a relaxation cycle,
+       the third reached 98.6 and 99.94 % but stalls in the slow_cold band-0 start (signoff sim; neither
+       adopted, doc/attempts/)
    * - R8
      - switch off-state bias between junction forward bias and oxide stress
      - medium
@@ -103,7 +105,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - the warm run's final VDC must lie in the operating range
      - start bench vdc_final_v, row vdc_final
-     - built; missed at slow_cold band 0, 0.436 V (CI), the band-0 stall of R7
+     - built; missed at slow_cold band 0, 0.436 V (CI, schematic) and 0.412 V on the extracted core
+       (start bench, signoff sim), the band-0 stall of R7
    * - R15
      - a VSW rail clamped to VSS burns PCE
      - medium
@@ -115,8 +118,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - selector latch on BAND against VDC, starting with the switch off
      - start bench vswg_v, vswg_max_v in band 1
-     - open in the product (first design); the second design kept the gate below 0.2 V in band 1 (start
-       bench, tt and slow_cold, signoff sim) and was not adopted
+     - at the PCE point the first design's selector holds the gate at 1e-5 to 5e-5 V in band 1 and passes
+       the whole rail in band 0 (select bench, rows select_on and select_off, signoff sim at three
+       corners); the start with BAND tied to VDC is open in the product (first design); the second
+       design kept the gate below 0.2 V there (start bench, tt and slow_cold) and was not adopted
    * - R17
      - CI cannot fit 30 minutes once the core is extracted and the model exists
      - medium
@@ -130,7 +135,9 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - decays from settled 1.2, 0.9 and 0.7 V in the bench; the detector's release is not mended (a
        level-true release needs a biased comparator that the idle budget does not leave room for)
      - pgood bench lag12_v, lag09_v, lag07_v, row release_lag
-     - open: up to +0.30 V at slow_cold (pending)
+     - open: up to +0.30 V at slow_cold (CI); an attempt with the release device's gate on the tap
+       reached +0.187 V (pgood bench, three corners, signoff sim) and was not adopted
+       (doc/attempts/por_release.patch)
    * - C1
      - limiter overshoot only tested from 0 V
      - high

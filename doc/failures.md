@@ -143,6 +143,14 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   in the same runs, and CF 9.56 um with CS 11.22 um give 396.9 and 345.7 fF. Against the first design's CF
   10 um and CS 9.3 um that trim is -13.0 fF on each CF and +59.4 fF on each CS. The same method reads the
   first design 22 fF above the figures in doc/blocks/crobis_bank.md, so only differences are quoted.
+- **The band-0 cold start stalls at tt on the extracted core (open).** CI's run of commit 0a2409f, start
+  bench, tt band 0: the cold run ends at 0.429 V against the warm run's 0.730 V, with the switch-gate rail
+  at 0.426 V, below VDC, for the whole 3 us (on the schematic with estimated wire loads CI gave t90 603 ns
+  there). Cause: the first design's rail is about VDC at low drive (row bank_q), so the start sat near the
+  stall already (t90 603 ns against the row's 1000 ns). The extracted core differs from the schematic by
+  its wiring capacitance and by the retuned CF and CS; which of them tips the start over was not
+  separated by a run. The rail needs the design that three attempts have not given (rows bank_q, start,
+  final_match).
 
 ## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
@@ -359,3 +367,10 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   cold start ended below the detector's threshold, so "VDC at the first assertion" did not exist and the
   row could not be judged. Fix: the row pgood_start takes pgood_early_ns, the time PGOOD is asserted while
   VDC is below 0.52 V, which is defined in every run.
+- **One pgood sample stopped with "timestep too small" on the extracted core.** CI's run of commit
+  0a2409f, slow_cold band 1 sample 1: node rfp at 51.4 us, on the 10 us ramp after a dropout, at the
+  200 ns max step. The same deck ran clean at 100 and 50 ns (rise 0.6242 and 0.6244 V). Fix: 100 ns.
+- **A start that stalled left every start row without a value.** The start bench stopped with an error
+  where VDC never reached 90 % of the warm run's, so final_match, vdc_final and pgood_early_ns went
+  unmeasured with t90. Fix: it prints the stall and every figure but t90, so row start fails there alone
+  for want of a value and the other rows are judged.
