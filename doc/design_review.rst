@@ -93,7 +93,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - boost the loop's bias from the onset comparison itself (limiter's second design)
      - clamp bench, lim bench on 2.5 V behind 7 kohm
-     - open (limiter's second design); also makes the fast_hot pce run settle slowly, which costs CI time
+     - open (limiter's second design); the pce and vcr runs now start warm, so the windup no longer sets
+       their length
    * - R13
      - the limiter winds up and lets go at idle bias
      - high
@@ -128,7 +129,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - short search runs and one long run at the landed level; idle bench's step follows the error; the
        pgood deck's 200 ns max step
      - CI's measured time and core-minutes (README)
-     - see the README; the fast_hot pce run still needs 12 us (R12)
+     - met: 1783 s and 182.8 core-minutes in CI's run of commit 1db7f44, extracted core and model bench
+       included (README, CI time)
    * - R18
      - PGOOD's release depends on the level VDC decays from
      - high
@@ -162,7 +164,7 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - medium
      - two windows 3 us apart; a run not steady is run again twice as long, up to 24 us
      - bench/pce.tcl
-     - fixed; fast_hot needs the 12 us run (R12)
+     - fixed; every corner's steady run is 6 us in CI's run of commit 1db7f44
    * - F1
      - planted: the selector's latch half MLP2 fed from VDC instead of VSW
      - high

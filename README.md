@@ -25,53 +25,66 @@ BAND static, tied to VSS (402 MHz) or VDC (434 MHz); VDC the rectified rail, 0.5
 crobis_core (the bridge and the band bank) is drawn in Magic by `layout/crobis_core.tcl` (`make layout`;
 doc/blocks/crobis_core_layout.md). It measures 131.1 x 94.0 um (12,324 um²) and passes
 `signoff run signoff/core.toml` (DRC in the kit's KLayout deck, LVS, capacitance-only extraction, and
-VCR of the extracted core alone, 75.97 % at tt, in CI's runs on commits b69ea6a and 212c3eb). The bank's
+VCR of the extracted core alone, 75.97 % at tt, in CI's run on commit 1db7f44). The bank's
 CF and CS are sized for the drawn core's wiring, and signoff/crobis.toml simulates the extracted core in
-every bench. The Results table below is still CI's run of commit b69ea6a, on the schematic with estimated
-wire loads. The extracted core's whole-macro figures run so far are in doc/blocks/crobis_core_layout.md.
+every bench (the tank retune is in doc/blocks/crobis_core_layout.md).
 
 ## Results
 
 The table was written by `tools/results_table` from the folder of CI's run (`.ci/run` on a clean clone of
-commit b69ea6a, empty HOME, 2026-12-23): `signoff run signoff/crobis.toml` at tt, slow_cold and fast_hot
-in both bands, with 30 mismatch samples on the PGOOD and limiter-onset rows. Every whole-macro figure
-is from the schematic leaves with estimated wire loads. "tt band 0/1" gives the typical corner's value
-(the range over the samples where the row takes them), and "worst" is the value that signoff judged, and
-where. Rows marked missed are in signoff/pending with their reasons, so the verdict is SIGNOFF OPEN at
-best until every row is met and every part is built.
+commit 1db7f44, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and fast_hot
+in both bands, with 30 mismatch samples on the PGOOD and limiter-onset rows. crobis_core is simulated
+from its extracted layout in every bench, the limiter and the detector from their schematics, so signoff
+marks a row "on the schematic" wherever its bench holds those two. "tt band 0/1" gives the typical
+corner's value (the range over the samples where the row takes them), and "worst" is the value that
+signoff judged, and where. Rows marked missed or not measured are in signoff/pending with their reasons,
+so the verdict is SIGNOFF OPEN until every row is met and every part is built.
 
 | row | bench figure: what | limit | tt band 0 | tt band 1 | worst (where) | status |
 |---|---|---|---|---|---|---|
-| pce_typ | pce.pce_pct | at least 60 % | 70.71 | 72.19 | 70.713 % (tt band=0) | met on the schematic |
-| pce | pce.pce_pct | at least 45 % | 70.71 | 72.19 | 62.916 % (fast_hot band=0) | met on the schematic |
-| pce_stretch | pce.pce_pct | at least 60 % | 70.71 | 72.19 | 62.916 % (fast_hot band=0) | met on the schematic (stretch) |
-| vcr_typ | vcr.vcr_pct | at least 75 % | 77.15 | 77.12 | 77.121 % (tt band=1) | met on the schematic |
-| vcr | vcr.vcr_pct | at least 65 % | 77.15 | 77.12 | 74.097 % (slow_cold band=0) | met on the schematic |
-| loss | pce.loss_db | at most 3 dB | 2.23 | 2.494 | 2.4936 dB (tt band=1) | met on the schematic |
-| start | start.t90_ns | at most 1000 ns | 603.4 | 227.2 | 603.39 ns (tt band=0) | met on the schematic |
-| pgood_rise | pgood.rise_v | at least 0.52, at most 0.72 V | 0.612 .. 0.6345 | 0.612 .. 0.6345 | 0.67656 V (fast_hot band=0 sample 26) | met on the schematic |
-| pgood_hyst | pgood.hyst_v | at least 0.05 V | 0.08975 .. 0.09879 | 0.0892 .. 0.09879 | 0.081557 V (fast_hot band=1 sample 1) | met on the schematic |
-| vdc_max | clamp.vdc_max_v | at most 1.25 V | 1.65 | 1.621 | 1.7074 V (slow_cold band=0) | missed on the schematic |
-| pgood_early | pgood.early_v | at least 0.52 V | 0.6121 .. 0.6345 | 0.6121 .. 0.6347 | 0.59974 V (fast_hot band=1 sample 22) | met on the schematic |
+| pce_typ | pce.pce_pct | at least 60 % | 72.15 | 74.59 | 72.151 % (tt band=0) | met on the schematic |
+| pce | pce.pce_pct | at least 45 % | 72.15 | 74.59 | 64.628 % (fast_hot band=0) | met on the schematic |
+| pce_stretch | pce.pce_pct | at least 60 % | 72.15 | 74.59 | 64.628 % (fast_hot band=0) | met on the schematic (stretch) |
+| vcr_typ | vcr.vcr_pct | at least 75 % | 75.93 | 75.95 | 75.927 % (tt band=0) | met on the schematic |
+| vcr | vcr.vcr_pct | at least 65 % | 75.93 | 75.95 | 72.299 % (slow_cold band=0) | met on the schematic |
+| loss | pce.loss_db | at most 3 dB | 2.201 | 2.402 | 2.4019 dB (tt band=1) | met on the schematic |
+| start | start.t90_ns | at most 1000 ns | - | - |  | not measured |
+| pgood_rise | pgood.rise_v | at least 0.52, at most 0.72 V | 0.6146 .. 0.6392 | 0.6146 .. 0.6392 | 0.67616 V (fast_hot band=0 sample 21) | met on the schematic |
+| pgood_hyst | pgood.hyst_v | at least 0.05 V | 0.08842 .. 0.1016 | 0.08842 .. 0.1016 | 0.082877 V (fast_hot band=0 sample 30) | met on the schematic |
+| vdc_max | clamp.vdc_max_v | at most 1.25 V | 1.67 | 1.647 | 1.766 V (slow_cold band=0) | missed on the schematic |
+| pgood_early | pgood.early_v | at least 0.52 V | 0.6146 .. 0.6392 | 0.6146 .. 0.6392 | 0.59595 V (fast_hot band=1 sample 9) | met on the schematic |
 | idle | idle.i_lim_por_na | at most 400 nA | 281.8 | 281.8 | 281.83 nA (tt band=0) | met on the schematic |
 | model_pce | model.pce_err_pp | at most 5 pp | - | - |  | not measured |
 | range | model.range_db | at least 12 dB | - | - |  | not measured (stretch) |
-| oxide | clamp.oxide_v: largest \|Vgs\|, \|Vgd\|, \|Vgb\| of every sg13_lv device at 0 dBm, the process VGS rating (R2) | at most 1.65 V | 3.311 | 3.214 | 3.3382 V (slow_cold band=0) | missed on the schematic |
-| vds | clamp.vds_max_v: largest \|Vds\| of every sg13_lv device at 0 dBm (budget: thin-oxide stress) | at most 1.5 V | 3.311 | 3.214 | 3.3382 V (slow_cold band=0) | missed on the schematic |
-| bank_junction | clamp.sw_min_v: lowest band-switch terminal at 0 dBm: its junctions to the substrate never forward-biased (R8) | at least 0 V | -0.3681 | -0.3677 | -0.40161 V (slow_cold band=0) | missed on the schematic |
-| pgood_rf | clamp.pgood_vdc_v: VDC at PGOOD's first assertion with real RF at 0 dBm | at least 0.52 V | 1.522 | 1.476 | 1.2757 V (fast_hot band=1) | met on the schematic |
+| oxide | clamp.oxide_v: largest \|Vgs\|, \|Vgd\|, \|Vgb\| of every sg13_lv device at 0 dBm, the process VGS rating (R2) | at most 1.65 V | 3.23 | 3.159 | 3.3379 V (slow_cold band=0) | missed on the schematic |
+| vds | clamp.vds_max_v: largest \|Vds\| of every sg13_lv device at 0 dBm (budget: thin-oxide stress) | at most 1.5 V | 3.23 | 3.159 | 3.3379 V (slow_cold band=0) | missed on the schematic |
+| bank_junction | clamp.sw_min_v: lowest band-switch terminal at 0 dBm: its junctions to the substrate never forward-biased (R8) | at least 0 V | -0.3471 | -0.3468 | -0.37773 V (slow_cold band=0) | missed on the schematic |
+| pgood_rf | clamp.pgood_vdc_v: VDC at PGOOD's first assertion with real RF at 0 dBm | at least 0.52 V | 1.559 | 1.542 | 1.2812 V (fast_hot band=1) | met on the schematic |
 | pgood_start | start.pgood_early_ns: time PGOOD is asserted below VDC = 0.52 V in the -12 dBm cold start, 0 where it never asserts (second review, case 2) | at most 0 ns | 0 | 0 | 0 ns (tt band=0) | met on the schematic |
-| final_match | start.final_match_pct: the cold start's final VDC against the warm run's (R11) | at most 2 % | 0.1425 | 0.1399 | 18.308 % (slow_cold band=0) | missed on the schematic |
-| vdc_final | start.vdc_final_v: the warm run's final VDC at -12 dBm available, inside the operating range, so that the start row cannot pass a macro that never powers up (R14) | at least 0.5 V | 0.7334 | 0.7333 | 0.43623 V (slow_cold band=0) | missed on the schematic |
-| release_lag | pgood.release_lag_v: PGOOD's release below the slow ramp's fall threshold, the worst of 100 ns decays from settled 1.2, 0.9 and 0.7 V (R10, R18) | at most 0.05 V | 0.2336 .. 0.2596 | 0.2333 .. 0.2598 | 0.29915 V (slow_cold band=0 sample 2) | missed on the schematic |
-| rect_idle | idle.i_rest_na: the whole macro less limiter and detector at VDC = 1.0 V, after 2 us of -12 dBm then RF off (R3) | at most 50 nA | 26.15 | 26.02 | 26.151 nA (tt band=0) | met on the schematic |
-| bank_q | bank.q_min: Q of the switched bank branch (band 0, switch on) from VDC = 0.5 V up (R7) | at least 100 | - | - | 1.0214 (slow_cold) | missed on the schematic |
-| bank_on | bank.on_min: branch current against a closed switch's from VDC = 0.5 V up, so that bank_q is judged with the switch in (R7) | at least 95 % | - | - | 41.43 % (slow_cold) | missed on the schematic |
+| final_match | start.final_match_pct: the cold start's final VDC against the warm run's (R11) | at most 2 % | 41.19 | 0.1163 | 41.194 % (tt band=0) | missed on the schematic |
+| vdc_final | start.vdc_final_v: the warm run's final VDC at -12 dBm available, inside the operating range, so that the start row cannot pass a macro that never powers up (R14) | at least 0.5 V | 0.7301 | 0.7445 | 0.41193 V (slow_cold band=0) | missed on the schematic |
+| release_lag | pgood.release_lag_v: PGOOD's release below the slow ramp's fall threshold, the worst of 100 ns decays from settled 1.2, 0.9 and 0.7 V (R10, R18) | at most 0.05 V | 0.2356 .. 0.2658 | 0.2356 .. 0.2661 | 0.30517 V (slow_cold band=1 sample 25) | missed on the schematic |
+| rect_idle | idle.i_rest_na: the whole macro less limiter and detector at VDC = 1.0 V, after 2 us of -12 dBm then RF off (R3) | at most 50 nA | 26.29 | 26.02 | 26.294 nA (tt band=0) | met on the schematic |
+| select_on | select.pass_pct: band 0 at the PCE point (VDC 0.9 V, 1.1 V peak): the switch gate against the rail, so the selector passes the rail (R16) | at least 90 % | 100 | - | 99.999 % (fast_hot band=0) | met |
+| select_off | select.swg_v: band 1 at the PCE point: the switch gate stays low, so the branch is out (R16) | at most 0.2 V | - | 2.22e-05 | 5.4422e-05 V (slow_cold band=1) | met |
+| bank_q | bank.q_min: Q of the switched bank branch (band 0, switch on) from VDC = 0.5 V up (R7) | at least 100 | - | - | 2.4411 (slow_cold) | missed |
+| bank_on | bank.on_min: branch current against a closed switch's from VDC = 0.5 V up, so that bank_q is judged with the switch in (R7) | at least 95 % | - | - | 23.967 % (slow_cold) | missed |
 | lim_onset | lim_dc.onset_v: VDC at which the limiter draws 1 uA (DC), over corners and mismatch: the onset stays above the operating range's PCE point | at least 0.95 V | 0.986 .. 1.161 | - | 0.92857 V (fast_hot sample 12) | missed on the schematic |
 | lim_0p5ma | lim_dc.v_0p5ma_v: VDC at which the limiter sinks 0.5 mA (DC), over corners and mismatch (R5) | at most 1.2 V | 0.9861 .. 1.161 | - | 1.1607 V (tt sample 25) | met on the schematic |
 
-The drawn core's own configuration, `signoff run signoff/core.toml` in the same CI run, passed: zero
-DRC errors, an LVS match, and core_vcr 75.97 % (band 0) and 75.99 % (band 1) at tt on the extracted core.
+Rows not measured in one place: start has no t90 at tt band 0, where the band-0 cold start stalls at
+0.429 V (row bank_q's rail), and reads 95.6 to 468.9 ns at the other five corners and bands; model_pce
+reads 3.30 and 0.005 pp at tt, 1.01 pp at slow_cold band 1 and 0.54 and 1.52 pp at fast_hot, and the
+model bench stops at slow_cold band 0 on the same stall; range reads 10.9 dB at tt band 0 and 13.5 to
+18.4 dB at the other four (each from the run's start and model folders). The bridge halves' mismatch at
+tt, 10 samples a band on the schematic core before the layout key (`make mismatch-vcr`,
+results/mismatch_vcr.txt): VCR 76.87 to 77.39 %, sigma 0.15 pp; on the extracted core the nominal VCR is
+about 1.2 pp lower.
+
+The drawn core's own configuration, `signoff run signoff/core.toml` in the same CI run, ended SIGNOFF PASS: zero
+DRC errors, an LVS match, and core_vcr 75.97 % (band 0) and 75.99 % (band 1) at tt on the extracted core,
+and LVS caught its planted layout fault. In signoff/crobis.toml row select_on caught the planted selector
+fault (faults passed in both configurations).
 
 ## Set-up
 
@@ -92,29 +105,29 @@ failed is listed in signoff/pending, which CI prints.
 ## CI time
 
 CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of
-commit b69ea6a with an empty HOME it took about 32.5 min on this machine's 8 cores (a 2-core layout job
-ran beside it for its first 10 minutes): 2 min for netlists, layout and signoff/core.toml, and 30.2 min
-for `signoff run signoff/crobis.toml`. Its runs added up to 230 core-minutes (`tools/bench_minutes` on
-the run's folder):
+commit 1db7f44 with an empty HOME it took 1783 s (29.7 min) on this machine's 8 cores, about 2 min of it
+for netlists, layout, the tcltest cases, the model's Icarus test and signoff/core.toml, the rest for
+`signoff run signoff/crobis.toml`. Its runs added up to 182.8 core-minutes (`tools/bench_minutes` on the
+run's folder), within CI's aims of 30 min and 200 core-minutes:
 
 | bench | runs | core-minutes | longest run, min |
 |---|---|---|---|
-| pce | 6 | 90.8 | 24.1 |
-| clamp | 6 | 43.2 | 7.5 |
-| start | 6 | 36.7 | 6.5 |
-| vcr | 6 | 25.8 | 5.5 |
-| pgood | 180 | 22.4 | 0.2 |
-| bank | 1 | 5.6 | 5.6 |
-| idle | 2 | 4.7 | 2.4 |
+| pce | 6 | 48.0 | 8.4 |
+| clamp | 6 | 36.8 | 6.4 |
+| start | 6 | 28.9 | 5.0 |
+| pgood | 180 | 23.9 | 0.2 |
+| model | 6 | 18.8 | 3.5 |
+| vcr | 6 | 16.0 | 2.9 |
+| bank | 1 | 5.1 | 5.1 |
+| idle | 2 | 3.4 | 1.7 |
+| select | 6 | 1.3 | 0.2 |
 | lim_dc | 90 | 0.6 | 0.0 |
-| all | 297 | 229.8 | |
+| all | 309 | 182.8 | |
 
-Both figures are over CI's aims of 30 min and 200 core-minutes (pending row ci_time). The pce bench
-lands its source level with 1.5 us search runs and makes one long run at that level. At fast_hot the
-limiter winds up in the start (R12), so the long run is not steady after 6 us and runs again for 12 us
-(24 min, the longest single run). A second CI run, on a clean clone of commit 212c3eb with `make
-crossings` running beside it on 4 cores, took 2191 s and ended SIGNOFF PASS on signoff/core.toml and
-SIGNOFF OPEN on signoff/crobis.toml, every failure listed in signoff/pending.
+The pce bench starts its first search run cold and every later run warm at the run before's VDC, so
+the limiter's windup at fast_hot (R12) no longer sets the run's length: two 1.5 us search runs and one
+6 us steady run a corner and band. The vcr runs start at VDC = 0.75 V and last 3 us. The margin under
+30 min is small, and the bank bench's single 5 min run tends to start last.
 
 ## Repository
 
@@ -129,5 +142,5 @@ SIGNOFF OPEN on signoff/crobis.toml, every failure listed in signoff/pending.
 | tests/ | tcltest cases of meas/ and model/fit.tcl, the decks in tests/cases/ that write their raw files, the model's test parameter files, planted faults in tests/faults/ |
 | signoff/ | crobis.toml, core.toml, the locked limits crobis.limits.toml, and pending |
 | doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, model.md, the layout picture |
-| results/ | recorded runs outside CI (crossings) |
+| results/ | recorded runs outside CI (crossings, mismatch-vcr) |
 | tools/ | handsim (one deck by hand), results_table (the table above), bench_minutes (core-minutes of a run), layout_png |
