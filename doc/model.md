@@ -111,3 +111,21 @@ At slow_cold band 0 the macro is not a Thevenin source at the fit levels: VDC fa
 20 kohm to 0.520 V into 16.7 kohm at -11.5 dBm available, and to 0.316 V at -12.5 dBm, the band-0 stall
 of the bank's switch-gate rail. The range is the model's: at tt band 0 it puts PCE above 30 % from
 -18.2 to -4.8 dBm available, while the transistors fell to 38 mV at -14.5 dBm there, warm from 0.5 V.
+
+## Runs on the extracted core
+
+CI's run of commit 1db7f44 (`signoff run signoff/crobis.toml`, crobis_core from its extracted layout),
+from the model bench's folders:
+
+| corner | band | pce_err_pp | model PCE, % | transistor PCE, % | transistor P_in, dBm | range_db |
+|---|---|---|---|---|---|---|
+| tt | 0 | 3.30 | 69.00 | 72.30 | -12.006 | 10.87 |
+| tt | 1 | 0.005 | 74.80 | 74.80 | -12.012 | 17.11 |
+| slow_cold | 0 | - | - | - | - | - |
+| slow_cold | 1 | 1.01 | 77.16 | 78.16 | -12.020 | 16.88 |
+| fast_hot | 0 | 0.54 | 65.23 | 64.69 | -11.951 | 13.49 |
+| fast_hot | 1 | 1.52 | 67.93 | 66.41 | -11.979 | 18.39 |
+
+The bench stops at slow_cold band 0 on the same stall (VDC from 0.648 V into 20 kohm to 0.461 V into
+16.7 kohm at a source of 0.168 V). At tt band 0 the error grew from 0.87 to 3.30 pp and the range fell
+below 12 dB, because the extracted core's band 0 sits nearer the stall at the lowest fit level.
