@@ -128,4 +128,5 @@ from the model bench's folders:
 
 The bench stops at slow_cold band 0 on the same stall (VDC from 0.648 V into 20 kohm to 0.461 V into
 16.7 kohm at a source of 0.168 V). At tt band 0 the error grew from 0.87 to 3.30 pp and the range fell
-below 12 dB, because the extracted core's band 0 sits nearer the stall at the lowest fit level.
+below 12 dB. The extracted core's tt band-0 cold start stalls too (row start); whether the fit levels
+there already feel the stall was not checked.
