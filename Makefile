@@ -22,7 +22,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYDIR  := $(BUILD)/layout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist demo test tcltest model-test signoff sim decks design layout layout-png crossings mismatch-vcr clean
+.PHONY: all netlist demo test tcltest model-test signoff sim decks design layout layout-png crossings mismatch-vcr pgood-300 pce-long clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -114,6 +114,19 @@ mismatch-vcr: netlist
 	{ $(call stamp,make mismatch-vcr); \
 	  signoff sim $(SIMFLAGS) bench/mismatch.toml vcr --corner tt --out $(BUILD)/mismatch; \
 	} 2>&1 | tee results/mismatch_vcr.txt
+
+# Outside CI: the PGOOD rows with 300 samples, and the 100 us PCE run at slow_cold (R4).
+pgood-300: netlist decks layout
+	@mkdir -p results
+	{ $(call stamp,make pgood-300); \
+	  signoff sim $(SIMFLAGS) bench/pgood300.toml pgood --corner tt,slow_cold,fast_hot --out $(BUILD)/pgood300; \
+	} 2>&1 | tee results/pgood_300.txt
+
+pce-long: netlist decks layout
+	@mkdir -p results
+	{ $(call stamp,make pce-long); \
+	  signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long; \
+	} 2>&1 | tee results/pce_long.txt
 
 clean:
 	rm -rf $(BUILD)

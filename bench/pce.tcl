@@ -18,6 +18,11 @@ set apart 3.0e-6
 set tshort 1.5e-6
 set tlong 6.0e-6
 set tlong_max 24.0e-6
+# make pce-long: one 100 us steady run (--at tlong_us=100, R4)
+if {[info exists ::env(SIGNOFF_TLONG_US)]} {
+    set tlong [expr {$::env(SIGNOFF_TLONG_US) * 1e-6}]
+    set tlong_max $tlong
+}
 
 set cfg [::crobis::bench::setup pce]
 set f [dict get $cfg f]
