@@ -117,6 +117,32 @@ with "timestep too small" on the slow ramp, in the bank and at rfp. Against the 
 moves 0.6 mV, fall_v 0.02 mV and each lag less than 1.1 mV. A corner of 60 runs took 177 to 192 s
 on two cores, about 18 core-minutes for CI's 180 runs, down from about 60.
 
+## The por_dc bench
+
+`bench/por_dc.sp` (bench por_dc) drives the detector alone with the model bench's ramp: VDC from 0 to
+1.2 V and back to 0 at 12 mV/us, starting from discharged nodes, with PGOOD into 50 fF. PGOOD is read as
+the model bench reads it, asserted where V(PGOOD) > 0.5 V(VDC) and judged from VDC = 0.2 V, so rise_v
+and fall_v are the model's vrise and vfall. Row por_hyst (at least 0.05 V, three corners, no samples)
+holds hyst_v. A run takes about 5 s, so the planted hysteresis fault is aimed at this row (design
+review F4).
+
+`signoff sim signoff/crobis.toml por_dc --corner C -j 1`, detector of commit 33d8cb2:
+
+| corner | rise_v (V) | fall_v (V) | hyst_v (mV) |
+|---|---|---|---|
+| tt | 0.62698 | 0.53119 | 95.8 |
+| slow_cold | 0.69493 | 0.50478 | 190.1 |
+| fast_hot | 0.62759 | 0.53486 | 92.7 |
+
+At tt the model bench fitted the same vrise and vfall (tt band 0, design review F4). At slow_cold the
+rise is about 60 mV above the pgood bench's slow ramp (0.612 to 0.633 V over its 60 runs, first table above) and the
+hysteresis is above the 80 to 150 mV budget. The pgood bench's slow ramp follows its decays and
+dropouts, while this one starts from discharged nodes. A hand copy of the deck at slow_cold that also
+saved the tap put it at 0.90 x VDC at VDC = 0.48 V and 0.89 x VDC at the rise, against 6/7 = 0.857, and
+a tap above 6/7 delays the trip. A likely cause is that the ramp's current through C1 (about 8 nA at
+12 mV/us) outweighs the divider's 0.46 nA at 0.6 V, ss 0 C, but this was not traced further. The rise stays
+inside row pgood_rise's 0.72 V, without mismatch, and no row covers a first slow power-up with samples.
+
 ## What the third cut changed, and why: node stress on fast edges
 
 **The fault.** On fast VDC edges the inner nodes of the NMOS stack ran far outside the rails, and the
