@@ -150,7 +150,13 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   stall already (t90 603 ns against the row's 1000 ns). The extracted core differs from the schematic by
   its wiring capacitance and by the retuned CF and CS; which of them tips the start over was not
   separated by a run. The rail needs the design that three attempts have not given (rows bank_q, start,
-  final_match).
+  final_match). A start run on the schematic core with today's CF and CS and no core wiring
+  (`signoff sim signoff/crobis.toml start --corner tt --at band=0 --schematic -j 1`, commit 33d8cb2)
+  collapsed in both runs: the warm run from 1.0 V fell to 5.2 mV and the cold run ended near 0.1 V, so
+  the start row read a false 4.6 ns that row vdc_final rejects (R14). CF and CS are sized for the drawn
+  core's wiring, so that schematic is tuned above 402 MHz, and with a rail near VDC the band-0 start
+  holds only where the tank is close to its centre. That run cannot separate wiring from retuning either,
+  since the schematic no longer has the capacitance that the retune assumes.
 
 ## crobis_lim (detail: doc/blocks/crobis_lim.md)
 - **Plain diode-stack onset spread 0.3 to 0.6 V over corners.** Cause: a sum of thresholds. Fix: the onset
