@@ -22,7 +22,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYDIR  := $(BUILD)/layout
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist demo test tcltest model-test signoff sim decks design layout layout-png crossings mismatch-vcr pgood-300 pce-long clean
+.PHONY: all netlist demo test tcltest model-test signoff sim decks design layout layout-png crossings mismatch-vcr pgood-300 pce-long \
+  sweep-power sweep-load plots clean
 all: netlist demo
 
 netlist: $(NETLISTS)
@@ -127,6 +128,34 @@ pce-long: netlist decks layout
 	{ $(call stamp,make pce-long); \
 	  signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long; \
 	} 2>&1 | tee results/pce_long.txt
+
+# Outside CI: the start bench over available power, and the pce bench over the load, each written to a CSV
+# under results/ by tools/sweep_csv from its log and run folder; failed points keep their rows.
+POWER_LEVELS := -20,-18,-16,-14,-12,-10,-8,-6,-4,-2,0
+LOADS := 4000,6000,8000,10000,14000,20000,28000,40000
+POWER_SIM = signoff sim $(SIMFLAGS) signoff/crobis.toml start --corner tt,slow_cold,fast_hot --at band=0,1 --at pav_dbm=$(POWER_LEVELS) --out $(BUILD)/sweep_power
+LOAD_SIM = signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner tt --at band=0,1 --at rl=$(LOADS) --out $(BUILD)/sweep_load
+
+sweep-power: netlist decks layout
+	@mkdir -p results
+	{ $(call stamp,make sweep-power); echo '$(POWER_SIM)'; $(POWER_SIM); } 2>&1 | tee results/sweep_power.txt
+	$(PYTHON_EXE) tools/sweep_csv results/sweep_power.txt results/sweep_power.csv pin_dbm,pce_pct,vdc_v=vdc_final_v,t90_ns,final_match_pct
+
+sweep-load: netlist decks layout
+	@mkdir -p results
+	{ $(call stamp,make sweep-load); echo '$(LOAD_SIM)'; $(LOAD_SIM); } 2>&1 | tee results/sweep_load.txt
+	$(PYTHON_EXE) tools/sweep_csv results/sweep_load.txt results/sweep_load.csv pin_dbm,pce_pct,vdc_v,loss_db
+
+# The datasheet's curves from the sweeps' CSVs; the PGOOD thresholds only once make pgood-300 has left its CSV.
+PLOTDIR ?= doc
+PGOOD_CSV ?= results/pgood_300.csv
+plots:
+	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed"; exit 1; }
+	@for f in results/sweep_power.csv results/sweep_load.csv; do \
+	  test -s $$f || { echo "plots: no $$f (make sweep-power, make sweep-load)"; exit 1; }; done
+	@test -s $(PGOOD_CSV) || echo "plots: no $(PGOOD_CSV), so no $(PLOTDIR)/pgood_hyst.png"
+	@mkdir -p $(PLOTDIR)
+	gnuplot -e "power='results/sweep_power.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(PLOTDIR)'" tools/plots.gp
 
 clean:
 	rm -rf $(BUILD)

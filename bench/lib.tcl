@@ -37,7 +37,11 @@ proc ::crobis::bench::setup {name} {
         set ::env(SPICE_USERINIT_DIR) $dir
     }
     set f [expr {$band ? 434.0e6 : 402.0e6}]
-    set cfg [dict create name $name dir $dir header $header netlist $netlist band $band f $f]
+    # load on VDC in ohm: 20 kohm, or a sweep's own (--at rl=10000)
+    set rl [expr {[info exists ::env(SIGNOFF_RL)] ? $::env(SIGNOFF_RL) : 20.0e3}]
+    if {![string is double -strict $rl] || $rl <= 0} { error "rl must be a resistance in ohm, not $rl" }
+    set rl [expr {double($rl)}]
+    set cfg [dict create name $name dir $dir header $header netlist $netlist band $band f $f rl $rl]
     return $cfg
 }
 
@@ -55,15 +59,15 @@ proc ::crobis::bench::preamble {title} {
     return [join $lines \n]
 }
 
-# The macro as the Definitions load it: BAND tied to VSS (band 0) or VDC (band 1), 20 kohm || 1 pF on
-# VDC, PGOOD into 50 fF of digital input, the RF pins behind a 0 V ammeter at RFP (i(vip) flows in).
+# The macro as the Definitions load it: BAND tied to VSS (band 0) or VDC (band 1), 20 kohm (or rl) || 1 pF
+# on VDC, PGOOD into 50 fF of digital input, the RF pins behind a 0 V ammeter at RFP (i(vip) flows in).
 proc ::crobis::bench::dut {} {
     variable cfg
     set tie [expr {[dict get $cfg band] ? "VDC" : "0"}]
     return [join [list \
         "Vip SRCP RFP 0" \
         "xdut RFP RFN $tie VDC PGOOD 0 crobis" \
-        "RL VDC 0 20k" "CL VDC 0 1p" "CPG PGOOD 0 50f"] \n]
+        "RL VDC 0 [format %.6g [dict get $cfg rl]]" "CL VDC 0 1p" "CPG PGOOD 0 50f"] \n]
 }
 
 # Runs one deck body; returns the raw file. Any ngspice error fails the bench (a run that can't

@@ -7,6 +7,7 @@ namespace import ::crobis::meas::*
 set cfg [::crobis::bench::setup model]
 set f [dict get $cfg f]
 set band [dict get $cfg band]
+if {[dict get $cfg rl] != 20.0e3} { error "model: the fit and the model take the 20 kohm load, not rl = [dict get $cfg rl] ohm" }
 set dir [dict get $cfg dir]
 set root $::crobis::bench::root
 set say ::crobis::bench::say

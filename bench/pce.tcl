@@ -27,6 +27,7 @@ if {[info exists ::env(SIGNOFF_TLONG_US)]} {
 set cfg [::crobis::bench::setup pce]
 set f [dict get $cfg f]
 set band [dict get $cfg band]
+set rl [dict get $cfg rl]
 set boot {gn1 gn2 gp1 gp2 vbn vbp}
 set rail [::crobis::bench::core_net xbank.vsw]
 set saved [list v(rfp) v(rfn) i(vip) v(vdc) v($rail)]
@@ -35,7 +36,7 @@ foreach n $boot { lappend saved v([::crobis::bench::core_net xrect.$n]) }
 # A run with a VDC is a warm run: the operating point holds VDC there, so the limiter's and detector's
 # bias nodes start settled, and only the RF-driven nodes ring up.
 proc level {vs tstop {vdc0 {}}} {
-    global f band saved cycles apart boot step rail
+    global f band rl saved cycles apart boot step rail
     set tmax [expr {1.0 / ($f * 100.0)}]
     set body [::crobis::bench::preamble "crobis pce: band $band, source $vs V peak"]
     append body "\nxlink SRCP RFN crobis_link vs=$vs f=$f\n[::crobis::bench::dut]"
@@ -48,7 +49,7 @@ proc level {vs tstop {vdc0 {}}} {
     lassign [window $t $f $cycles] t0 t1
     set pin [power $t [vec $d v(rfp)] [vec $d v(rfn)] [vec $d i(vip)] $t0 $t1]
     set vdc [vec $d v(vdc)]
-    set pout [expr {[meanprod $t $vdc $vdc $t0 $t1] / 20.0e3}]
+    set pout [expr {[meanprod $t $vdc $vdc $t0 $t1] / $rl}]
     set vb [mean $t $vdc $t0 $t1]
     set r [dict create vdc0 $vdc0 vs $vs pin $pin pout $pout vdc $vb pin_dbm [expr {10.0 * log10($pin / 1e-3)}] \
         vsw [mean $t [vec $d v($rail)] $t0 $t1]]
