@@ -154,8 +154,9 @@ plots:
 	@for f in results/sweep_power.csv results/sweep_load.csv; do \
 	  test -s $$f || { echo "plots: no $$f (make sweep-power, make sweep-load)"; exit 1; }; done
 	@test -s $(PGOOD_CSV) || echo "plots: no $(PGOOD_CSV), so no $(PLOTDIR)/pgood_hyst.png"
-	@mkdir -p $(PLOTDIR)
-	gnuplot -e "power='results/sweep_power.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(PLOTDIR)'" tools/plots.gp
+	@rm -rf $(BUILD)/plots.tmp && mkdir -p $(BUILD)/plots.tmp $(PLOTDIR)
+	gnuplot -e "power='results/sweep_power.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(BUILD)/plots.tmp'" tools/plots.gp
+	cp $(BUILD)/plots.tmp/*.png $(PLOTDIR)/
 
 clean:
 	rm -rf $(BUILD)
