@@ -116,18 +116,20 @@ mismatch-vcr: netlist
 	  signoff sim $(SIMFLAGS) bench/mismatch.toml vcr --corner tt --out $(BUILD)/mismatch; \
 	} 2>&1 | tee results/mismatch_vcr.txt
 
-# Outside CI: the PGOOD rows with 300 samples, and the 100 us PCE run at slow_cold (R4).
+# Outside CI: the PGOOD rows with 300 samples, and the 100 us PCE run at slow_cold (R4), each written to a
+# CSV under results/.
+PGOOD_SIM = signoff sim $(SIMFLAGS) bench/pgood300.toml pgood --corner tt,slow_cold,fast_hot --out $(BUILD)/pgood300
+LONG_SIM = signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long
+
 pgood-300: netlist decks layout
 	@mkdir -p results
-	{ $(call stamp,make pgood-300); \
-	  signoff sim $(SIMFLAGS) bench/pgood300.toml pgood --corner tt,slow_cold,fast_hot --out $(BUILD)/pgood300; \
-	} 2>&1 | tee results/pgood_300.txt
+	{ $(call stamp,make pgood-300); echo '$(PGOOD_SIM)'; $(PGOOD_SIM); } 2>&1 | tee results/pgood_300.txt
+	$(PYTHON_EXE) tools/samples_csv results/pgood_300.txt results/pgood_300.csv rise_v,fall_v,hyst_v,early_v,release_lag_v,i_vdc_na 300
 
 pce-long: netlist decks layout
 	@mkdir -p results
-	{ $(call stamp,make pce-long); \
-	  signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long; \
-	} 2>&1 | tee results/pce_long.txt
+	{ $(call stamp,make pce-long); echo '$(LONG_SIM)'; $(LONG_SIM); } 2>&1 | tee results/pce_long.txt
+	$(PYTHON_EXE) tools/sweep_csv results/pce_long.txt results/pce_long.csv pin_dbm,pce_pct,vdc_v,loss_db,vdc_drift_pct,boot_drift_mv
 
 # Outside CI: the start bench over available power, and the pce bench over the load, each written to a CSV
 # under results/ by tools/sweep_csv from its log and run folder; failed points keep their rows.
