@@ -187,6 +187,14 @@ if {$point eq ""} {
 }
 lassign $point vs_model pin_model pout_model vdc_model
 
+# a fit that puts the point far from its own levels has not described the macro, and a check run there
+# would judge the model on a point it was never fitted near
+if {$vs_model < 0.5 * $a3 || $vs_model > 2.0 * $a1} {
+    puts stderr [format "model: the model puts the -12 dBm point at vs = %.4g V, outside half to twice the fit levels (%.5f to %.5f V), so the fit is not used" \
+        $vs_model $a3 $a1]
+    exit 1
+}
+
 # one transistor run at the model's level, warm from the model's VDC but below the clip, since a
 # start at the clip snaps the limiter on and it winds up (tt band 1: VDC 0.84 V and still falling)
 set vdc_warm [expr {min($vdc_model, $vclip - 0.05)}]

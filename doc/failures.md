@@ -331,6 +331,17 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   from 0.685 to 0.513 V, which detunes it further, so R_out read 41 kohm. Fix: the run steps down from
   -10.5 through -11.5 to -12.5 dBm, the load steps to 20 kohm || 100 kohm, and a level outside 0.3 V to
   the clip less 20 mV stops the bench.
+- **slow_cold band 0 is not a Thevenin source at any fit level.** With the load step at 20 kohm || 100 kohm
+  the bench stops at slow_cold band 0 (VDC 0.648 V into 20 kohm, 0.461 V into 16.7 kohm at -11.5 dBm
+  available), so row model_pce was never measured there. An attempt stepped the load lighter instead, to
+  25 kohm (`signoff sim signoff/crobis.toml model --corner slow_cold --at band=0 -j 1` on a branch of
+  commit 33d8cb2). VDC rose by 0.1 V at both upper levels (0.781 to 0.881 V and 0.650 to 0.749 V), more
+  than the output resistance allows, because a higher VDC lifts the bank's switch-gate rail and tunes
+  the tank closer to 402 MHz. The lowest level collapsed to 0.346 V. The fit gave V_oc0 = 3.0e5 V and
+  R_out0 = 1.1e17 ohm, the model put the -12 dBm point at a 4 V source, and the check run there read
+  0.91 % against the model's 0, so the row read met on a point that was never fitted. The attempt was not
+  adopted. Fix to the bench: a model point outside half to twice the fit levels' source peak stops it.
+  The corner needs the bank rail of rows bank_q and final_match, not a different fit.
 
 ## Benches and tools
 - **The search runs cost as much as the final run.** Each search step was a 6 us run at T/100 (about 45 s
