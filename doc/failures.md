@@ -342,6 +342,17 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   0.91 % against the model's 0, so the row read met on a point that was never fitted. The attempt was not
   adopted. Fix to the bench: a model point outside half to twice the fit levels' source peak stops it.
   The corner needs the bank rail of rows bank_q and final_match, not a different fit.
+- **A lighter step with higher fit levels traded slow_cold band 1 for band 0.** The second attempt
+  (doc/attempts/model_light_step.patch) kept the 25 kohm step, moved the levels up to -10, -11 and
+  -12 dBm available so that band 0 stays above 0.5 V at slow_cold, and stopped the bench on any level
+  below 0.5 V. `signoff sim signoff/crobis.toml model` at each corner and band on a branch of commit
+  f2b57e5 gave 0.16 and 0.39 pp at tt, 1.03 and 0.70 pp at fast_hot, and 5.52 and 5.58 pp at slow_cold
+  (band 0 and 1), with range 12.9 dB at tt band 0. At slow_cold the -12 dBm point lies at a 0.227 V
+  source (-8.9 dBm available), 1.1 dB above the top level, and the fitted V_oc falls with the source
+  (1.65 to 1.84 V from the top level down in band 1), so the power laws overshoot there (band 0: model VDC
+  1.005 V against 0.975 V). The attempt was not adopted, because the product's heavier step gives
+  1.01 pp at slow_cold band 1. A fit that holds at slow_cold needs levels within about 0.5 dB of the
+  point, which the tt clip (1.018 V on the top level's light segment) does not leave room for.
 
 ## Benches and tools
 - **The search runs cost as much as the final run.** Each search step was a 6 us run at T/100 (about 45 s
