@@ -142,6 +142,7 @@ sweep-power: netlist decks layout
 	@mkdir -p results
 	{ $(call stamp,make sweep-power); echo '$(POWER_SIM)'; $(POWER_SIM); } 2>&1 | tee results/sweep_power.txt
 	$(PYTHON_EXE) tools/sweep_csv results/sweep_power.txt results/sweep_power.csv pin_dbm,pce_pct,vdc_v=vdc_final_v,t90_ns,final_match_pct
+	tclsh tools/start_csv results/sweep_power.txt results/cold_start.csv tt:0:-12 tt:1:-12 tt:0:-6 tt:1:-6
 
 sweep-load: netlist decks layout
 	@mkdir -p results
@@ -153,11 +154,11 @@ PLOTDIR ?= doc
 PGOOD_CSV ?= results/pgood_300.csv
 plots:
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed"; exit 1; }
-	@for f in results/sweep_power.csv results/sweep_load.csv; do \
+	@for f in results/sweep_power.csv results/cold_start.csv results/sweep_load.csv; do \
 	  test -s $$f || { echo "plots: no $$f (make sweep-power, make sweep-load)"; exit 1; }; done
 	@test -s $(PGOOD_CSV) || echo "plots: no $(PGOOD_CSV), so no $(PLOTDIR)/pgood_hyst.png"
 	@rm -rf $(BUILD)/plots.tmp && mkdir -p $(BUILD)/plots.tmp $(PLOTDIR)
-	gnuplot -e "power='results/sweep_power.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(BUILD)/plots.tmp'" tools/plots.gp
+	gnuplot -e "power='results/sweep_power.csv'; start='results/cold_start.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(BUILD)/plots.tmp'" tools/plots.gp
 	cp $(BUILD)/plots.tmp/*.png $(PLOTDIR)/
 
 clean:

@@ -1,4 +1,4 @@
-# make plots: gnuplot -e "power='...'; load='...'; pgood='...'; folder='doc'" tools/plots.gp
+# make plots: gnuplot -e "power='...'; start='...'; load='...'; pgood='...'; folder='doc'" tools/plots.gp
 # pgood may be empty, and then pgood_hyst.png is not drawn.
 set terminal pngcairo size 640,420 font "Sans,9" noenhanced
 set datafile separator comma
@@ -58,6 +58,21 @@ plot for [i=1:3] for [b=0:1] power using "pav_dbm":(started(word(corners, i), b)
     with linespoints lc rgb colour(i) dt dash(b) pt marker(b) ps 0.7 title sprintf("%s, %d MHz", word(corners, i), mhz(b))
 print "plots.gp: generated ".folder."/t90_vs_pav.png from ".power
 unset logscale y
+
+# generated: doc/cold_start.png from the cold runs of the power sweep
+set output folder."/cold_start.png"
+eval footnote(start)
+set title "cold start from 0 V at tt: VDC, mean over each RF cycle"
+set xlabel "time (ns)"
+set xrange [0:*]
+set xtics autofreq
+set ylabel "VDC (V)"
+set yrange [0:*]
+set key bottom right
+trace(b, p) = (column("band") == b && column("pav_dbm") == p) ? column("vdc_v") : NaN
+plot for [p in "-12 -6"] for [b=0:1] start using "t_ns":(trace(b, real(p))) \
+    with lines lc rgb colour(b + 2) dt (p eq "-12" ? 1 : 2) lw 1.5 title sprintf("%d MHz, %s dBm available", mhz(b), p)
+print "plots.gp: generated ".folder."/cold_start.png from ".start
 
 # generated: doc/vdc_vs_load.png from the load sweep
 set output folder."/vdc_vs_load.png"

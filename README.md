@@ -18,7 +18,9 @@ supply pin: the RF drive is its supply.
 
 Ports (`spice/crobis.spice`, `.subckt crobis RFP RFN BAND VDC PGOOD VSS`): RFP/RFN floating RF input;
 BAND static, tied to VSS (402 MHz) or VDC (434 MHz); VDC the rectified rail, 0.5 to 1.2 V, for a load of
-20 kohm || 1 pF; PGOOD swings VSS to VDC; VSS ground and substrate.
+20 kohm || 1 pF; PGOOD swings VSS to VDC; VSS ground and substrate. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the characteristics over corners, the main curves and the
+application notes.
 
 ![crobis_core layout](doc/crobis_core.png)
 
@@ -94,7 +96,18 @@ fault (faults passed in both configurations).
 `make sim BENCH=pce CORNER=tt` runs one bench at one corner; `make design` runs the design benches;
 `make layout` draws the core into build/layout/ and `make layout-png` redraws doc/crobis_core.png.
 Outside CI, `make crossings` runs each block's shortest bench at the corner crossings (results/crossings.txt,
-doc/corners.md) and `make mismatch-vcr` the vcr bench with 10 samples at tt (results/mismatch_vcr.txt);
+doc/corners.md) and `make mismatch-vcr` the vcr bench with 10 samples at tt (results/mismatch_vcr.txt).
+The datasheet's runs are make targets too, each writing its log and a CSV under results/ with the date,
+commit and command it came from, failed points included:
+
+| target | what | CSV |
+|---|---|---|
+| `make sweep-power` | start bench, -20 to 0 dBm available in 2 dB steps, both bands, tt, slow_cold, fast_hot | sweep_power.csv, cold_start.csv |
+| `make sweep-load` | pce bench, 4 to 40 kohm at -12 dBm into the pins, both bands, tt | sweep_load.csv |
+| `make pgood-300` | pgood bench, 300 mismatch samples at tt, slow_cold, fast_hot | pgood_300.csv |
+| `make pce-long` | pce bench with a 100 us final run at slow_cold, both bands (R4) | pce_long.csv |
+| `make plots` | the datasheet's curves from those CSVs (gnuplot, tools/plots.gp) | doc/*.png |
+
 `SIMFLAGS="-j 4"` limits their cores.
 
 The project needs the machine's tools: ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT, xschem, Magic, Icarus Verilog 13,
@@ -142,5 +155,5 @@ the limiter's windup at fast_hot (R12) no longer sets the run's length: two 1.5 
 | tests/ | tcltest cases of meas/ and model/fit.tcl, the decks in tests/cases/ that write their raw files, the model's test parameter files, planted faults in tests/faults/ |
 | signoff/ | crobis.toml, core.toml, the locked limits crobis.limits.toml, and pending |
 | doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, model.md, the layout picture |
-| results/ | recorded runs outside CI (crossings, mismatch-vcr) |
-| tools/ | handsim (one deck by hand), results_table (the table above), bench_minutes (core-minutes of a run), layout_png |
+| results/ | recorded runs outside CI: crossings, mismatch-vcr, the sweeps, pgood-300 and pce-long with their CSVs |
+| tools/ | handsim (one deck by hand), results_table (the table above), datasheet_table (the datasheet's characteristics), bench_minutes (core-minutes of a run), layout_png, sweep_csv, samples_csv and start_csv (the runs' CSVs), plots.gp |
