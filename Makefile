@@ -119,7 +119,7 @@ mismatch-vcr: netlist
 # Outside CI: the PGOOD rows with 300 samples, and the 100 us PCE run at slow_cold (R4), each written to a
 # CSV under results/.
 PGOOD_SIM = signoff sim $(SIMFLAGS) bench/pgood300.toml pgood --corner tt,slow_cold,fast_hot --out $(BUILD)/pgood300
-LONG_SIM = signoff sim $(SIMFLAGS) signoff/crobis.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long
+LONG_SIM = signoff sim $(SIMFLAGS) bench/pcelong.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long
 
 pgood-300: netlist decks layout
 	@mkdir -p results

@@ -402,3 +402,6 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   where VDC never reached 90 % of the warm run's, so final_match, vdc_final and pgood_early_ns went
   unmeasured with t90. Fix: it prints the stall and every figure but t90, so row start fails there alone
   for want of a value and the other rows are judged.
+- **make pce-long timed out.** Its first run (commit 6cfda6f) used signoff/crobis.toml, whose pce bench
+  has 50 minutes, and both slow_cold runs were stopped inside the 100 us run with no figure, so
+  tools/sweep_csv wrote nothing. Fix: bench/pcelong.toml includes signoff/crobis.toml with patience 4.
