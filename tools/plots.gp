@@ -70,8 +70,9 @@ set ylabel "VDC (V)"
 set yrange [0:*]
 set key bottom right
 trace(b, p) = (column("band") == b && column("pav_dbm") == p) ? column("vdc_v") : NaN
-plot for [p in "-12 -6"] for [b=0:1] start using "t_ns":(trace(b, real(p))) \
-    with lines lc rgb colour(b + 2) dt (p eq "-12" ? 1 : 2) lw 1.5 title sprintf("%d MHz, %s dBm available", mhz(b), p)
+levels = "-12 -6"
+plot for [i=1:2] for [b=0:1] start using "t_ns":(trace(b, real(word(levels, i)))) \
+    with lines lc rgb colour(b + 2) dt dash(i - 1) lw 1.5 title sprintf("%d MHz, %s dBm available", mhz(b), word(levels, i))
 print "plots.gp: generated ".folder."/cold_start.png from ".start
 
 # generated: doc/vdc_vs_load.png from the load sweep
