@@ -353,6 +353,16 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
   1.005 V against 0.975 V). The attempt was not adopted, because the product's heavier step gives
   1.01 pp at slow_cold band 1. A fit that holds at slow_cold needs levels within about 0.5 dB of the
   point, which the tt clip (1.018 V on the top level's light segment) does not leave room for.
+- **A smaller heavier step still left slow_cold band 0 without a fit.** The third attempt
+  (doc/attempts/model_small_step.patch) fitted at -10, -11 and -12 dBm with the load stepping 5 %
+  heavier (20 kohm || 400 kohm), which keeps the top level clear of the tt clip. `signoff sim
+  signoff/crobis.toml model --corner slow_cold,tt,fast_hot --at band=0,1 -j 3` on a branch of commit
+  487d110 gave 0.22 and 0.57 pp at tt, 1.80 and 1.33 pp at fast_hot and 2.81 pp at slow_cold band 1,
+  but slow_cold band 0 fell to 0.355 V on the -12 dBm level's step and the bench stopped. Its range
+  read 36.1 dB at slow_cold band 1, where V_oc fitted from 1.19 to 1.55 V over 2 dB and the power law
+  ran on far past the levels. Not adopted: the worst met error falls from 3.30 to 2.81 pp, but the
+  row stays unmeasured at slow_cold band 0 and the range figure is no longer credible. Three attempts
+  are recorded, so model_pce at slow_cold band 0 waits for the bank rail.
 
 ## Benches and tools
 - **The search runs cost as much as the final run.** Each search step was a 6 us run at T/100 (about 45 s
