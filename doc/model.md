@@ -130,3 +130,9 @@ The bench stops at slow_cold band 0 on the same stall (VDC from 0.648 V into 20 
 16.7 kohm at a source of 0.168 V). At tt band 0 the error grew from 0.87 to 3.30 pp and the range fell
 below 12 dB. The extracted core's tt band-0 cold start stalls too (row start); whether the fit levels
 there already feel the stall was not checked.
+
+Three later attempts to fit slow_cold band 0 changed the load step and the fit levels (doc/failures.md,
+crobis_rnm; the patches in doc/attempts/). None was adopted. A lighter step measured the corner at
+5.52 pp but lost slow_cold band 1 (5.58 pp), and a smaller heavier step stopped there again. The bench
+now also stops where the model puts the -12 dBm point outside half to twice the fit levels' source
+peak, after the first attempt's fit put it at a 4 V source and read met on a point it never fitted.
