@@ -75,7 +75,9 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - trip from cancelling Vthn and Vthp terms
      - pgood bench, rows pgood_rise and pgood_hyst, 30 samples at three corners
-     - met at CI's corners; at the sf crossing the rise falls to 0.438 V (doc/corners.md; pending)
+     - met at CI's corners, and in all 900 samples of ``make pgood-300`` (300 at each corner: rise 0.587
+       to 0.693 V, hysteresis at least 80.8 mV, results/pgood_300.csv); at the sf crossing the rise falls
+       to 0.438 V (doc/corners.md; pending)
    * - R10
      - PGOOD stays asserted as VDC collapses
      - high
@@ -139,7 +141,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - pgood bench lag12_v, lag09_v, lag07_v, row release_lag
      - open: up to +0.30 V at slow_cold (CI); an attempt with the release device's gate on the tap
        reached +0.187 V (pgood bench, three corners, signoff sim) and was not adopted
-       (doc/attempts/por_release.patch)
+       (doc/attempts/por_release.patch); ``make pgood-300`` gave 0.173 to 0.309 V over 900 samples,
+       and in one slow_cold sample PGOOD was still asserted at 0.2 V in the decay from 0.7 V
    * - C1
      - limiter overshoot only tested from 0 V
      - high
