@@ -14,7 +14,7 @@ marker(b) = b ? 9 : 7
 dash(b) = b + 1
 
 # the run a CSV came from, from its header lines
-header(file, key) = system(sprintf("sed -n 's/^# %s: //p' '%s' | head -n 1", key, file))
+header(file, key) = system(sprintf("sed -n 's/^# %s: //p' '%s' | paste -sd '+' -", key, file))
 origin(file) = sprintf("tools/plots.gp from %s: %s, commit %s, %s", file, header(file, "run"), header(file, "commit"), header(file, "date"))
 footnote(file) = sprintf("set label 1 '%s' at screen 0.01, 0.02 font ',7' textcolor '#606060'", origin(file))
 
