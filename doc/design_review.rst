@@ -40,7 +40,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - medium
      - bootstrap nodes in the steady-state test; each search step a fresh run
      - bench/pce.tcl (windows 3 us apart)
-     - built; the 100 us slow_cold run (``pce-long``) is not built (pending)
+     - met: ``make pce-long`` (100 us at slow_cold, results/pce_long.csv) gave 74.48 and 78.07 % against
+       74.476 and 78.074 % from the 6 us run in CI's run of commit 72db5c1
    * - R5
      - a passive stack cannot make the limiter window
      - high
@@ -131,8 +132,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - short search runs and one long run at the landed level; idle bench's step follows the error; the
        pgood deck's 200 ns max step
      - CI's measured time and core-minutes (README)
-     - met: 1783 s and 182.8 core-minutes in CI's run of commit 1db7f44, extracted core and model bench
-       included (README, CI time)
+     - open: 2239 s and 231.0 core-minutes in CI's run of commit 72db5c1, against 1783 s and 182.8
+       core-minutes for the same benches in CI's run of commit 1db7f44 (README, CI time; pending ci_time)
    * - R18
      - PGOOD's release depends on the level VDC decays from
      - high

@@ -27,14 +27,14 @@ application notes.
 crobis_core (the bridge and the band bank) is drawn in Magic by `layout/crobis_core.tcl` (`make layout`;
 doc/blocks/crobis_core_layout.md). It measures 131.1 x 94.0 um (12,324 um²) and passes
 `signoff run signoff/core.toml` (DRC in the kit's KLayout deck, LVS, capacitance-only extraction, and
-VCR of the extracted core alone, 75.97 % at tt, in CI's run on commit 1db7f44). The bank's
+VCR of the extracted core alone, 75.97 % at tt, in CI's run on commit 72db5c1). The bank's
 CF and CS are sized for the drawn core's wiring, and signoff/crobis.toml simulates the extracted core in
 every bench (the tank retune is in doc/blocks/crobis_core_layout.md).
 
 ## Results
 
 The table was written by `tools/results_table` from the folder of CI's run (`.ci/run` on a clean clone of
-commit 1db7f44, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and fast_hot
+commit 72db5c1, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and fast_hot
 in both bands, with 30 mismatch samples on the PGOOD and limiter-onset rows. crobis_core is simulated
 from its extracted layout in every bench, the limiter and the detector from their schematics, so signoff
 marks a row "on the schematic" wherever its bench holds those two. "tt band 0/1" gives the typical
@@ -73,6 +73,7 @@ so the verdict is SIGNOFF OPEN until every row is met and every part is built.
 | bank_on | bank.on_min: branch current against a closed switch's from VDC = 0.5 V up, so that bank_q is judged with the switch in (R7) | at least 95 % | - | - | 23.967 % (slow_cold) | missed |
 | lim_onset | lim_dc.onset_v: VDC at which the limiter draws 1 uA (DC), over corners and mismatch: the onset stays above the operating range's PCE point | at least 0.95 V | 0.986 .. 1.161 | - | 0.92857 V (fast_hot sample 12) | missed on the schematic |
 | lim_0p5ma | lim_dc.v_0p5ma_v: VDC at which the limiter sinks 0.5 mA (DC), over corners and mismatch (R5) | at most 1.2 V | 0.9861 .. 1.161 | - | 1.1607 V (tt sample 25) | met on the schematic |
+| por_hyst | por_dc.hyst_v: the detector's hysteresis on the slow ramp, the model's PGOOD hysteresis (vrise - vfall) from the same ramp | at least 0.05 V | 0.09579 | - | 0.092723 V (fast_hot) | met on the schematic |
 
 Rows not measured in one place: start has no t90 at tt band 0, where the band-0 cold start stalls at
 0.429 V (row bank_q's rail), and reads 95.6 to 468.9 ns at the other five corners and bands; model_pce
@@ -83,10 +84,14 @@ tt, 10 samples a band on the schematic core before the layout key (`make mismatc
 results/mismatch_vcr.txt): VCR 76.87 to 77.39 %, sigma 0.15 pp; on the extracted core the nominal VCR is
 about 1.2 pp lower.
 
+The datasheet's sweeps, the 300-sample PGOOD run and the 100 us slow_cold PCE run are recorded under
+results/ and summed up in doc/datasheet.md. The PGOOD rows held in all 900 samples, release_lag missed in
+every one, and the 100 us run gave the 6 us run's PCE within 0.001 pp (R4).
+
 The drawn core's own configuration, `signoff run signoff/core.toml` in the same CI run, ended SIGNOFF PASS: zero
 DRC errors, an LVS match, and core_vcr 75.97 % (band 0) and 75.99 % (band 1) at tt on the extracted core,
 and LVS caught its planted layout fault. In signoff/crobis.toml row select_on caught the planted selector
-fault (faults passed in both configurations).
+fault and row por_hyst the planted hysteresis fault (faults passed in both configurations).
 
 ## Set-up
 
@@ -118,29 +123,33 @@ failed is listed in signoff/pending, which CI prints.
 ## CI time
 
 CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of
-commit 1db7f44 with an empty HOME it took 1783 s (29.7 min) on this machine's 8 cores, about 2 min of it
+commit 72db5c1 with an empty HOME it took 2239 s (37.3 min) on this machine's 8 cores, about 2 min of it
 for netlists, layout, the tcltest cases, the model's Icarus test and signoff/core.toml, the rest for
-`signoff run signoff/crobis.toml`. Its runs added up to 182.8 core-minutes (`tools/bench_minutes` on the
-run's folder), within CI's aims of 30 min and 200 core-minutes:
+`signoff run signoff/crobis.toml`. Its runs added up to 231.0 core-minutes (`tools/bench_minutes` on the
+run's folder). That is over CI's aims of 30 min and 200 core-minutes, and stands in signoff/pending
+(ci_time). CI's run of commit 1db7f44 took 1783 s and 182.8 core-minutes with the same benches less
+por_dc, and every bench took 16 to 63 % longer this time, the pgood bench's 180 unchanged runs 30.3
+core-minutes against 23.9:
 
 | bench | runs | core-minutes | longest run, min |
 |---|---|---|---|
-| pce | 6 | 48.0 | 8.4 |
-| clamp | 6 | 36.8 | 6.4 |
-| start | 6 | 28.9 | 5.0 |
-| pgood | 180 | 23.9 | 0.2 |
-| model | 6 | 18.8 | 3.5 |
-| vcr | 6 | 16.0 | 2.9 |
-| bank | 1 | 5.1 | 5.1 |
-| idle | 2 | 3.4 | 1.7 |
-| select | 6 | 1.3 | 0.2 |
-| lim_dc | 90 | 0.6 | 0.0 |
-| all | 309 | 182.8 | |
+| pce | 6 | 55.8 | 9.9 |
+| clamp | 6 | 47.7 | 8.4 |
+| start | 6 | 37.9 | 6.7 |
+| pgood | 180 | 30.3 | 0.3 |
+| model | 6 | 25.0 | 4.6 |
+| vcr | 6 | 19.0 | 3.3 |
+| bank | 1 | 8.3 | 8.3 |
+| idle | 2 | 4.5 | 2.3 |
+| select | 6 | 1.5 | 0.3 |
+| lim_dc | 90 | 0.8 | 0.0 |
+| por_dc | 3 | 0.1 | 0.0 |
+| all | 312 | 231.0 | |
 
 The pce bench starts its first search run cold and every later run warm at the run before's VDC, so
 the limiter's windup at fast_hot (R12) no longer sets the run's length: two 1.5 us search runs and one
-6 us steady run a corner and band. The vcr runs start at VDC = 0.75 V and last 3 us. The margin under
-30 min is small, and the bank bench's single 5 min run tends to start last.
+6 us steady run a corner and band. The vcr runs start at VDC = 0.75 V and last 3 us. The bank bench's
+single run started last, 28.5 min into the run, and set its end.
 
 ## Repository
 
