@@ -165,4 +165,4 @@ single run started last, 28.5 min into the run, and set its end.
 | signoff/ | crobis.toml, core.toml, the locked limits crobis.limits.toml, and pending |
 | doc/ | block notes (doc/blocks/), failures.md, design_review.rst, corners.md, conventions.md, meas.md, model.md, the layout picture |
 | results/ | recorded runs outside CI: crossings, mismatch-vcr, the sweeps, pgood-300 and pce-long with their CSVs |
-| tools/ | handsim (one deck by hand), results_table (the table above), datasheet_table (the datasheet's characteristics), bench_minutes (core-minutes of a run), layout_png, sweep_csv, samples_csv and start_csv (the runs' CSVs), plots.gp |
+| tools/ | handsim (one deck by hand), results_table (the table above), datasheet_table (the datasheet's characteristics), bench_minutes (core-minutes of a run), layout_png, sweep_csv, samples_csv and start_csv (the runs' CSVs), csv_stats (their statistics), plots.gp |
