@@ -158,7 +158,7 @@ single run started last, 28.5 min into the run, and set its end.
 | xschem/ | leaf schematics and symbols: crobis_rect, crobis_bank, crobis_core, crobis_lim, crobis_por |
 | spice/ | top level crobis.spice, estimated wire load of VDC to the limiter and detector |
 | layout/ | crobis_core.tcl (Magic) and crobis_rail.tcl (the bank's rail and selector) |
-| bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, select, por_dc, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress, model), the link, the crossings and mismatch configurations |
+| bench/ | ngspice decks (vcr, idle, lim, lim_dc, rect, bank, select, por_dc, core_vcr), the pgood deck generator pgood.tcl, Tcl command benches (pce, start, clamp, porstress, model), the link, the crossings, mismatch, pgood300 and pcelong configurations |
 | model/ | the real-number model crobis_rnm, its Icarus testbench (`make model-test`), the model bench's Icarus driver and the fit's Tcl (doc/model.md) |
 | meas/ | the Tcl that measures power, PCE and VCR from raw files (doc/meas.md) |
 | tests/ | tcltest cases of meas/ and model/fit.tcl, the decks in tests/cases/ that write their raw files, the model's test parameter files, planted faults in tests/faults/ |
