@@ -5,10 +5,47 @@
 **Third attempt (level-gated rate path): the schematic is still unchanged; vdc_max is still not met.** See
 "Third attempt" at the end.
 
-Ports `VDC VSS`. Schematic `xschem/crobis_lim.sch` (symbol `xschem/crobis_lim.sym`), design bench
-`bench/lim.sp`. Status: the DC window, idle budgets, sink budget and small-signal stability are met at
-tt 27 C, ss 0 C and ff 70 C; the fast-step requirement (VDC <= 1.25 V for 0.8 mA steps) is **not met**,
-by a wide margin, at any corner; after a cold start at ff 70 C VDC sags for about 2 us. Details below.
+Ports `VDC VSS`. Schematic `xschem/crobis_lim.sch` (symbol `xschem/crobis_lim.sym`), bench
+`bench/lim.sp` (rows lim_response, lim_ring, lim_hold). Status: the DC window, idle budgets and sink budget
+are met at tt 27 C, ss 0 C and ff 70 C, and so is row lim_hold; rows lim_response and lim_ring are **not
+met** at any corner, nor is the earlier fast-step aim (VDC <= 1.25 V for 0.8 mA steps); after a cold start
+at ff 70 C VDC sags for about 2 us. Details below.
+
+## Bench
+
+`bench/lim.sp` holds the limiter alone, each case on its own instance, in two transient runs. The first
+forces VDC: the I-V ramp (0.95 and 1.0 V held 25 us for i_lim_0p95_na and i_lim_1p0_na, then 0.1 mV/us
+through the onset for v_at_1ua_v, v_at_0p5ma_v and v_at_1ma_v), and on a second instance 20 us at 1.0 V,
+three 2 us holds at 1.2 V 1 us apart, and 400 us at 1.0 V. hold_change_pct compares the mean current
+over the last 50 us after the holds with the mean over the last 5 us before them, and the two drift
+figures show each window's change against the window before it. hold_release_us records how long after
+the last hold the current stays above 1.1 times its value before them.
+
+The second run takes its levels from the first run's onset (v_at_1ua_v) and 1 mA point at the same
+corner. Two instances are fed from 2.5 V behind 7 kohm into 6 pF, one stepped from 0 V with every node
+at 0 V and one from a source held 0.1 V below the onset (v_below_v), each step over 1 ns.
+i_10ns_ma is the limiter's current 10 ns after VDC first crosses the onset, the lower of the two, and
+vpeak_7k_v the higher VDC peak. Two more instances are fed from a current source into 6 pF || 20 kohm,
+ramped from 0 in 10 us to the 20 kohm current at the ramp's 1 uA or 1 mA point plus that shunt current,
+held 50 us and stepped up by 10 %. ring_1ua_pct and ring_1ma_pct are the dip below the final VDC (mean of
+the last 10 us) after the peak, as a percentage of the peak above it, and ring_pct the larger.
+tail_1ua_mv and tail_1ma_mv give VDC's peak-to-peak over that last window, so a loop that never settles
+shows there. One corner takes about 40 s. The first cut's figures (signoff sim of the lim bench at each
+corner, commit 355ae31):
+
+| figure | row | tt 27 C | ss 0 C | ff 70 C |
+|---|---|---|---|---|
+| i_10ns_ma (from 0 V / from below the onset) | >= 0.2 mA | **0.060 / 0.027** | **0.062 / 0.015** | **0.060 / 0.053** |
+| vpeak_7k_v (from 0 V / from below the onset) | | 2.20 / 2.34 | 2.31 / 2.38 | 1.95 / 2.18 |
+| ring_1ua_pct (tail_1ua_mv) | <= 25 % | **154** (121) | **117** (0.0) | **113** (6.6) |
+| ring_1ma_pct | <= 25 % | **52** | **44** | **56** |
+| hold_change_pct (hold_release_us) | <= 10 % | 0.001 (34) | 2.05 (109) | 0.000 (29) |
+
+Behind 7 kohm the first cut's shunt takes over only at VDC's peak, 120 to 215 ns after the step, so 10 ns
+after the onset it draws 15 to 62 uA. On the +10 % step at 1 uA the loop slews: at tt it falls into a
+limit cycle of about 0.99 to 1.12 V, at ff 70 C it still rings 100 us later, and at ss 0 C it settles
+after several cycles. After the 1.2 V holds the shunt stays on at 2.2 to 3.6 mA for about 10 to 20 us
+and then lets go, so the settled current returns (row lim_hold) while the release is slow.
 
 ## Topology
 
@@ -74,9 +111,10 @@ schematic.
 
 ## What was run and what it showed
 
-Deck `bench/lim.sp` with the netlist from the conventions' xschem command (build/netlist/crobis_lim.spice).
-Corner copies were made in build/hand/lim/final/{tt,ss,ff}/ (mos_ss + res/cap_wcs + .temp 0; mos_ff +
-res/cap_bcs + .temp 70) and run with tools/handsim, at most two at a time.
+Deck `bench/lim.sp` as it was before the bench above replaced its 0.8 mA ideal steps (commit 81f5e81),
+with the netlist from the conventions' xschem command (build/netlist/crobis_lim.spice). Corner copies
+were made in build/hand/lim/final/{tt,ss,ff}/ (mos_ss + res/cap_wcs + .temp 0; mos_ff + res/cap_bcs +
+.temp 70) and run with tools/handsim, at most two at a time.
 
 | figure | budget | tt 27 C | ss 0 C | ff 70 C |
 |---|---|---|---|---|
