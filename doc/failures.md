@@ -173,6 +173,13 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   doc/blocks/crobis_lim.md (best: 1.18 V from 0 V but 1.43 V from the -12 dBm point, variant d1, not adopted).
 - **Fast paths triggered by the comparator node.** Its coupling to VDC makes it a capacitive level detector;
   a second shunt on it drew 1 mA at 0.6 V during ramps. Dropped.
+- **Second design, attempt 1: a fast current path beside the loop (open).** Rectified surplus of three stack
+  copies through two mirrors into the shunt gate: the 0 dBm step on the macro fell from 1.69 to 1.135 V at tt
+  after 1 us at -12 dBm, but from a settled start it reached 1.31 V at tt and 1.48 V at slow_cold, and the
+  7 kohm case gave 8 uA 10 ns after the onset. Cause: the stack comparison's surplus grows by about 0.06 nA
+  per mV, and every node after the rectifier starts from a rail on tens of nA; a rectifier held in conduction
+  (one lv diode) was fast but its leak at fast_hot put 80 to 160 uA on VDC at 0.94 V. Not adopted
+  (doc/blocks/crobis_lim.md, doc/attempts/lim_fast_path.spice).
 
 ## crobis_por (detail: doc/blocks/crobis_por.md)
 - **Release far too late on the 100 ns decay.** Cause: a DC-ratio sense on nA. Fix: release from a held copy

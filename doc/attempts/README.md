@@ -4,7 +4,8 @@ Each patch applies to the product with `patch -p1` from the repository's root. T
 design (doc/blocks/crobis_bank.md) is kept because its rail runs a relaxation cycle at the PCE point,
 its third design because its rail starves in the slow_cold band-0 start, the detector's release
 attempt because it did not meet row release_lag, the model bench's lighter load step because it lost
-slow_cold band 1, and its smaller step because slow_cold band 0 still stops.
+slow_cold band 1, its smaller step because slow_cold band 0 still stops, and the limiter's fast path because
+it misses the step from a settled start.
 
 | patch | what |
 |---|---|
@@ -15,3 +16,4 @@ slow_cold band 1, and its smaller step because slow_cold band 0 still stops.
 | por_release.patch | xschem/crobis_por.sch with MR's gate on the tap, no MRC, CH 0.49 pF and a 185 um divider: a release attempt for row release_lag (R18) that left it missed at every corner (doc/failures.md, crobis_por) |
 | model_light_step.patch | bench/model.tcl fitting at -10, -11 and -12 dBm available with the load step going lighter (25 kohm) and a 0.5 V floor: model_pce 0.16 to 1.03 pp at tt and fast_hot, 5.52 pp at slow_cold band 0 (measured there for the first time) and 5.58 pp at slow_cold band 1, where the product's bench gives 1.01 pp (doc/failures.md, crobis_rnm) |
 | model_small_step.patch | bench/model.tcl fitting at -10, -11 and -12 dBm available with a 5 % heavier step (20 kohm \|\| 400 kohm) and a 0.5 V floor: model_pce 0.22 to 2.81 pp at five corners and bands, slow_cold band 0 still stops (0.355 V at -12 dBm), and the model's range reads 36.1 dB at slow_cold band 1, an extrapolation far past its fit (doc/failures.md, crobis_rnm) |
+| lim_fast_path.spice | crobis_lim with a fast current path beside the first cut's loop, the second design's attempt 1: the 0 dBm step on the macro at 1.31 V (tt) and 1.48 V (slow_cold) from a settled -12 dBm point, 8 uA 10 ns after the onset behind 7 kohm (doc/blocks/crobis_lim.md). A SPICE subcircuit, not a patch: it replaces build/netlist/crobis_lim.spice in a hand run |

@@ -337,3 +337,63 @@ near 0.88 V for about 300 ns and then let go. The slow loop answered only after 
 
 f1 at ss and ff, and band 1 for f1. The idle bench (bench/lim.sp) was not run on f1, because f1 fails the cold
 start. Also not run: step.sp as a whole deck, the "level just below the onset" case, and ss 0 C band 1.
+
+## Second design, attempt 1: a fast current path beside the loop (not adopted)
+
+The attempt keeps the first cut's loop for the DC onset and adds a fast path from the same stacks. Three
+copies of each stack meet at node Z at 1.27 times the B ratio, so the fast balance sits just above the
+slow onset. The surplus at Z goes through a rectifier into a mirror of gain 20 (node T, held at VDC by two
+stack-A copies as a dead zone) and a second mirror into the shunt gate G. Capacitive dividers on A1 and B1
+make the copies follow a fast edge with their DC law. The circuit is doc/attempts/lim_fast_path.spice.
+It was not adopted: it misses the step at slow_cold and from a settled start, and row lim_response.
+
+Runs: hand decks under build/ (not committed), at tt, ss 0 C with wcs passives (slow_cold) and ff 70 C with
+bcs passives (fast_hot). The DC sweep is `.dc` from 0.8 to 1.4 V. The 7 kohm case is 2.5 V behind 7 kohm
+into 6 pF, from 0 V and from the source held at 0.96 V for 4 us. The macro case is the schematic core in
+band 1 with the link at a 0.200 V source, stepped to 0.632 V (0 dBm) and back to 0.200 V 0.6 us later, into
+20 kohm || 1 pF.
+
+| figure | first cut | attempt 1 |
+|---|---|---|
+| current at 1.0 V, tt | 62 nA | 101 nA |
+| current at 0.94 V, fast_hot | 349 nA | 375 nA |
+| 1 uA point, tt / slow_cold / fast_hot | 1.062 / 1.040 / 1.018 V | 1.062 / 1.040 / 1.004 V |
+| 0.5 mA point, tt / slow_cold / fast_hot | 1.062 / 1.040 / 1.025 V | 1.062 / 1.040 / 1.022 V |
+| 7 kohm from 0 V: current 10 ns after 1.062 V, VDC peak (tt) | 61 uA, 2.21 V | 205 uA, 1.12 V |
+| 7 kohm from a settled 0.96 V: the same (tt) | 53 uA, 2.29 V | 8 uA, 1.51 V |
+| macro, 1 us at -12 dBm then 0 dBm: VDC max, tt / slow_cold / fast_hot | 1.69 V / - / - | 1.135 / 1.394 / 1.064 V |
+| macro, 4 us at -12 dBm then 0 dBm: VDC max, tt / slow_cold | - | 1.31 / 1.48 V |
+| macro, tt: lowest VDC after the step back, against the -12 dBm level | 0.41 V against 0.667 V | 0.658 V against 0.647 V |
+
+With only 1 us at -12 dBm the stack nodes have not settled (about 1 nA into 0.3 pF at 0.66 V), and the fast
+path fires earlier than it does from a settled start. The settled figures are the design's own.
+
+Variants on the way, each measured with the same decks:
+
+- A single lv diode as the rectifier held Z near conduction and was the fastest (1.089 V on the macro at tt),
+  but it leaks about 20 nA at Z = 84 mV at fast_hot, 30 times its tt value. Through the mirrors that became
+  0.85 uA at 1.0 V tt and 80 to 160 uA at 0.94 V fast_hot.
+- An hv NMOS rectifier removes the leak (100 nA at tt, 227 nA at fast_hot) but Z must rise about 0.45 V on
+  nA first: 1.46 V on the macro.
+- A class-AB rectifier (Z held between two followers) puts its quiescent current, times the mirror gain,
+  against the dead zone. Its transition band is about 0.1 to 0.2 V of Z, so it is no faster, and after an
+  uncaught 7 kohm step the first cut's loop wound up and held VDC at 0.57 V.
+- Gating the first cut's output by a surplus/deficit comparator meets the DC rows (0.5 mA at 1.087 V, 132 nA at
+  1.0 V) but the comparator node swings rail to rail on nA and stays shut for the first microsecond of the
+  step (1.63 V), and it drew 37 uA at 0.94 V at fast_hot.
+- Without the dividers the copies fire on any edge: VDC held at 0.84 V at 0 dBm and the -12 dBm point loaded
+  to 0.58 V. Dividers not matched to the copies' gate capacitance (8 and 10 um squares) put A1 at 0.27 to
+  0.40 and B1 at 0.41 to 0.51 of VDC on an edge, against 0.500 and 0.296 at DC. The matched sizes are 6 and 7 um.
+
+### Why it is still open
+
+The stack comparison changes by 0.15 % per mV between 1.0 and 1.2 V at tt. Three copies carry about 42 nA at
+1.0 V, so the surplus grows by about 0.06 nA per mV, and it passes the dead zone 2 to 3 ns after the balance
+on a 25 mV/ns edge. Every node after it then starts from a rail on tens of nA: T needs about 9 fF over
+0.35 V, the shunt gate 80 fF over 0.45 V. From a settled start this gives 8 uA 10 ns after the onset,
+against the 0.2 mA of row lim_response. Twenty-five times more current there needs either copies that
+carry 25 times more (far past the 150 nA at 1.0 V) or nodes held in conduction, whose standing current must
+then stay under the dead zone at every corner. The lv diode's leak, which grows 30 times from tt to
+fast_hot, is the obstacle to the second. The next attempt should hold T and G in conduction on a current
+copied from the stacks (so that it tracks the corners) and subtract it at G, with C_out raised as far as the
+start row allows.
