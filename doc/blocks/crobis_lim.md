@@ -381,6 +381,10 @@ Variants on the way, each measured with the same decks:
 - Gating the first cut's output by a surplus/deficit comparator meets the DC rows (0.5 mA at 1.087 V, 132 nA at
   1.0 V) but the comparator node swings rail to rail on nA and stays shut for the first microsecond of the
   step (1.63 V), and it drew 37 uA at 0.94 V at fast_hot.
+- A separate fast shunt (4 to 8 um) on its own gate node, charged by a mirror of T and discharged by a copy of
+  B1, reached 0.30 mA 10 ns after the onset from the settled 0.96 V (VDC peak 1.22 V behind 7 kohm), but the
+  gate node integrates, so the shunt stays on below the onset: on the macro at tt it held 0 dBm at 0.82 V
+  after a 1.31 V peak, and at slow_cold it loaded the -12 dBm point to 0.57 V (0.83 V without it).
 - Without the dividers the copies fire on any edge: VDC held at 0.84 V at 0 dBm and the -12 dBm point loaded
   to 0.58 V. Dividers not matched to the copies' gate capacitance (8 and 10 um squares) put A1 at 0.27 to
   0.40 and B1 at 0.41 to 0.51 of VDC on an edge, against 0.500 and 0.296 at DC. The matched sizes are 6 and 7 um.
