@@ -1,7 +1,7 @@
 Crobis bank design bench: the switched branch's Q against VDC in band 0 (review R7)
 * The core (bank + rectifier, no limiter) is driven at 402 MHz by a floating ideal sine at five peaks, so
 * that VDC (20 kohm || 1 pF) settles from about 0.4 V to 1.2 V. The switch gate comes from the bank's own
-* RF-pumped rail. Over the last 40 cycles of 3 us:
+* RF-pumped rail. Over the last 40 cycles of each run:
 *   i_b1, i_b2 = the currents of CS1 and CS2 into the switch nodes SWA, SWB: C_S d/dt of each cap's voltage;
 *   P = mean(v(swa) i_b1 + v(swb) i_b2): the real power lost behind the caps (switch, pull-downs, bias);
 *   S = Vrms(RFP,RFN) Irms(i_b1): the branch's apparent power; Q = sqrt(S^2 - P^2) / P.
@@ -12,6 +12,9 @@ Crobis bank design bench: the switched branch's Q against VDC in band 0 (review 
 * the branch must also be in: on_X = Irms(i_b1) / (Vrms(RFP,RFN) w C_S/2), in %, is 100 for a switch that
 * shorts SWA to SWB at VSS; on_min is its lowest over the same peaks (row bank_on).
 * Budget (architecture, crobis_bank): Q >= 100 from VDC = 0.5 V at slow_cold; row bank_q.
+* Each run lasts until its figures are within 1 % of a 3 us run at slow_cold: 3, 2.5, 2, 1.5 and 1.5 us.
+* At 0.55 V the rail still creeps up at 3 us (VSW +10 % over the last 0.5 us), and at 0.80 V VDC still
+* sinks by about 0.6 mV a half microsecond, so those two keep the longest runs.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
@@ -64,9 +67,9 @@ end
 * peak 0.80 V
 alterparam vp = 0.80
 reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
+tran 24p 2.5u 0 24p
+let t1 = 2.5u
+let t0 = 2.5u - 40/402e6
 let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
 let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
@@ -93,9 +96,9 @@ end
 * peak 1.05 V
 alterparam vp = 1.05
 reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
+tran 24p 2u 0 24p
+let t1 = 2u
+let t0 = 2u - 40/402e6
 let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
 let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
@@ -122,9 +125,9 @@ end
 * peak 1.30 V
 alterparam vp = 1.30
 reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
+tran 24p 1.5u 0 24p
+let t1 = 1.5u
+let t0 = 1.5u - 40/402e6
 let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
 let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
@@ -151,9 +154,9 @@ end
 * peak 1.60 V
 alterparam vp = 1.60
 reset
-tran 24p 3u 0 24p
-let t1 = 3u
-let t0 = 3u - 40/402e6
+tran 24p 1.5u 0 24p
+let t1 = 1.5u
+let t0 = 1.5u - 40/402e6
 let ib1 = 146.8e-15*deriv(v(rfp) - v(xcore.xbank.swa))
 let ib2 = 146.8e-15*deriv(v(rfn) - v(xcore.xbank.swb))
 let pw = v(xcore.xbank.swa)*ib1 + v(xcore.xbank.swb)*ib2
