@@ -96,14 +96,18 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - boost the loop's bias from the onset comparison itself (limiter's second design)
      - clamp bench, lim bench on 2.5 V behind 7 kohm
-     - open (limiter's second design); the pce and vcr runs now start warm, so the windup no longer sets
-       their length
+     - open; the lim bench's row lim_response (0.2 mA 10 ns after the onset behind 7 kohm) is built and
+       missed by the first cut; the second design's attempt 1 (a fast current path beside the loop) reached
+       1.31 V at tt and 1.48 V at slow_cold on the macro from a settled -12 dBm point and was not adopted
+       (doc/blocks/crobis_lim.md); the pce and vcr runs start warm, so the windup no longer sets their length
    * - R13
      - the limiter winds up and lets go at idle bias
      - high
      - pull-down strength follows the falling error; release and hold rows
      - clamp bench release run, lim bench holds
-     - open (limiter's second design); pending find lim_stays_on
+     - open; rows release_dip, release_pgood, release_settle (clamp bench) and lim_hold (lim bench) built;
+       the first cut misses the three release rows and meets lim_hold, whose segments are settled, while
+       the pending find lim_stays_on keeps its 30 to 110 us of wind-up after the holds
    * - R14
      - the start row passes a macro that never powers up
      - high
