@@ -57,7 +57,7 @@ specification's; the macro does not yet serve the bottom 6 to 10 dB of the input
 ## Electrical characteristics
 
 The table was printed by `tools/datasheet_table` from the folder of CI's run (`.ci/run` on a clean clone
-of commit 72db5c1, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and
+of commit 2e499f2, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and
 fast_hot in both bands, with 30 mismatch samples on the PGOOD and limiter rows. min and max are over
 the three corners and the samples, and typ is the tt value (the mean of its samples). crobis_core is its
 extracted layout in every bench, while the limiter and the detector are simulated from their schematics.
@@ -102,9 +102,18 @@ the bank rows in band 0 only.
 | rectifier leakage after RF off | VDC = 1.0 V | 1 | 26.02 | 26.02 | 26.02 | nA | <= 50 | extracted core, limiter and detector schematic |
 | limiter onset (1 uA) | DC, 30 samples | - | 0.9286 | 1.059 | 1.161 | V | >= 0.95 | extracted core, limiter and detector schematic |
 | limiter 0.5 mA point | DC, 30 samples | - | 0.9373 | 1.06 | 1.161 | V | <= 1.2 | extracted core, limiter and detector schematic |
+| limiter current 10 ns after the onset | 2.5 V behind 7 kohm, 6 pF | - | 0.01535 | 0.02661 | 0.05327 | mA | >= 0.2 | extracted core, limiter and detector schematic |
+| limiter step ringing | +10 % at 1 uA and 1 mA of shunt current | - | 113 | 154.4 | 154.4 | % | <= 25 | extracted core, limiter and detector schematic |
+| limiter current at 1.0 V after 1.2 V holds | against before, VDC forced | - | 1.774e-05 | 0.0006583 | 2.052 | % | <= 10 | extracted core, limiter and detector schematic |
+| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 40.31 | 51.72 | 52.09 | % | <= 5 | extracted core, limiter and detector schematic |
+| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 41.36 | 51.77 | 51.77 | % | <= 5 | extracted core, limiter and detector schematic |
+| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 0 | 1139 | 1824 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
+| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 1 | 937.3 | 1732 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
+| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 4.113 | 12.03 | 36.55 | % | <= 2 | extracted core, limiter and detector schematic |
+| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 7.83 | 9.53 | 34.91 | % | <= 2 | extracted core, limiter and detector schematic |
 | detector hysteresis, DC | crobis_por alone, 12 mV/us | - | 0.09272 | 0.09579 | 0.1901 | V | >= 0.05 | extracted core, limiter and detector schematic |
-| switched bank branch Q | VDC >= 0.5 V, band 0 | - | 2.441 | - | 2.441 |  | >= 100 | extracted core |
-| switched branch on-state | VDC >= 0.5 V, band 0 | - | 23.97 | - | 23.97 | % | >= 95 | extracted core |
+| switched bank branch Q | VDC >= 0.5 V, band 0 | - | 2.456 | - | 2.456 |  | >= 100 | extracted core |
+| switched branch on-state | VDC >= 0.5 V, band 0 | - | 23.93 | - | 23.93 | % | >= 95 | extracted core |
 | switch gate against rail, band 0 | PCE point | 0 | 100 | 100 | 100 | % | >= 90 | extracted core |
 | switch gate, band 1 | PCE point | 1 | 1.042e-05 | 2.22e-05 | 5.442e-05 | V | <= 0.2 | extracted core |
 
@@ -261,6 +270,11 @@ figures are the worst that signoff judged in CI's run named under Electrical cha
 | bank_on | at least 95 % | 24.0 % (slow_cold) | as bank_q |
 | release_lag | at most 0.05 V | 0.305 V (slow_cold, sample 25) | the detector releases about a threshold below its held copy of VDC |
 | lim_onset | at least 0.95 V | 0.929 V (fast_hot, sample 12) | the onset spreads about 40 mV (1 sigma) with mismatch |
+| lim_response | at least 0.2 mA | 0.0154 mA (slow_cold) | behind 7 kohm the first cut's loop on nA takes over only at VDC's peak |
+| lim_ring | at most 25 % | 154 % (tt) | at 1 uA of shunt current the +10 % step turns into a limit cycle of the nA loop |
+| release_dip | at most 5 % | 52.1 % (fast_hot, band 0) | after the 0 dBm step the loop holds the shunt on, so VDC collapses when the drive returns to -12 dBm |
+| release_pgood | at most 0 ns | 2001 ns (slow_cold, band 0) | the same collapse takes VDC under PGOOD's fall threshold |
+| release_settle | at most 2 % | 36.6 % (slow_cold, band 0) | the same collapse, not recovered 2 us after the step back |
 | model_pce | at most 5 pp | not measured (slow_cold, band 0) | the band-0 stall leaves no Thevenin source to fit, after three recorded attempts |
 | range (stretch) | at least 12 dB | 10.9 dB (tt, band 0); not measured at slow_cold band 0 | band 0 detunes at low drive |
 
