@@ -100,18 +100,18 @@ the bank rows in band 0 only.
 | limiter + detector current | VDC = 1.0 V, no RF | 1 | 281.8 | 281.8 | 281.8 | nA | <= 400 | extracted core, limiter and detector schematic |
 | rectifier leakage after RF off | VDC = 1.0 V | 0 | 26.29 | 26.29 | 26.29 | nA | <= 50 | extracted core, limiter and detector schematic |
 | rectifier leakage after RF off | VDC = 1.0 V | 1 | 26.02 | 26.02 | 26.02 | nA | <= 50 | extracted core, limiter and detector schematic |
-| limiter onset (1 uA) | DC, 30 samples | - | 0.9286 | 1.059 | 1.161 | V | >= 0.95 | extracted core, limiter and detector schematic |
-| limiter 0.5 mA point | DC, 30 samples | - | 0.9373 | 1.06 | 1.161 | V | <= 1.2 | extracted core, limiter and detector schematic |
-| limiter current 10 ns after the onset | 2.5 V behind 7 kohm, 6 pF | - | 0.01535 | 0.02661 | 0.05327 | mA | >= 0.2 | extracted core, limiter and detector schematic |
-| limiter step ringing | +10 % at 1 uA and 1 mA of shunt current | - | 113 | 154.4 | 154.4 | % | <= 25 | extracted core, limiter and detector schematic |
-| limiter current at 1.0 V after 1.2 V holds | against before, VDC forced | - | 1.774e-05 | 0.0006583 | 2.052 | % | <= 10 | extracted core, limiter and detector schematic |
+| limiter onset (1 uA) | DC, 30 samples | - | 0.9286 | 1.059 | 1.161 | V | >= 0.95 | limiter schematic alone |
+| limiter 0.5 mA point | DC, 30 samples | - | 0.9373 | 1.06 | 1.161 | V | <= 1.2 | limiter schematic alone |
+| limiter current 10 ns after the onset | 2.5 V behind 7 kohm, 6 pF | - | 0.01535 | 0.02661 | 0.05327 | mA | >= 0.2 | limiter schematic alone |
+| limiter step ringing | +10 % at 1 uA and 1 mA of shunt current | - | 113 | 154.4 | 154.4 | % | <= 25 | limiter schematic alone |
+| limiter current at 1.0 V after 1.2 V holds | against before, VDC forced | - | 1.774e-05 | 0.0006583 | 2.052 | % | <= 10 | limiter schematic alone |
 | VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 40.31 | 51.72 | 52.09 | % | <= 5 | extracted core, limiter and detector schematic |
 | VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 41.36 | 51.77 | 51.77 | % | <= 5 | extracted core, limiter and detector schematic |
 | PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 0 | 1139 | 1824 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
 | PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 1 | 937.3 | 1732 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
 | VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 4.113 | 12.03 | 36.55 | % | <= 2 | extracted core, limiter and detector schematic |
 | VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 7.83 | 9.53 | 34.91 | % | <= 2 | extracted core, limiter and detector schematic |
-| detector hysteresis, DC | crobis_por alone, 12 mV/us | - | 0.09272 | 0.09579 | 0.1901 | V | >= 0.05 | extracted core, limiter and detector schematic |
+| detector hysteresis, DC | crobis_por alone, 12 mV/us | - | 0.09272 | 0.09579 | 0.1901 | V | >= 0.05 | detector schematic alone |
 | switched bank branch Q | VDC >= 0.5 V, band 0 | - | 2.456 | - | 2.456 |  | >= 100 | extracted core |
 | switched branch on-state | VDC >= 0.5 V, band 0 | - | 23.93 | - | 23.93 | % | >= 95 | extracted core |
 | switch gate against rail, band 0 | PCE point | 0 | 100 | 100 | 100 | % | >= 90 | extracted core |
