@@ -1,6 +1,3 @@
-* crobis_lim with a fast current path beside the first cut's loop: a second design attempt, not adopted
-* (doc/blocks/crobis_lim.md, "Second design, attempt 1"). It replaces build/netlist/crobis_lim.spice
-* in a hand run; the first cut's devices are unchanged and listed first.
 .subckt crobis_lim VDC VSS
 XMA1 A1 A1 VDC VDC sg13_lv_pmos w=0.15u l=16u ng=1 m=1
 XMA2 VSS VSS A1 A1 sg13_lv_pmos w=0.15u l=16u ng=1 m=1
