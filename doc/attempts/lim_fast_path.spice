@@ -11,7 +11,7 @@ XMPD D1 D1 VDC VDC sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 XMN2 Y X VSS VSS sg13_lv_nmos w=0.15u l=16u ng=1 m=1
 XMPY Y D1 VDC VDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
 XMP3 G Y VDC VDC sg13_lv_pmos w=4u l=0.2u ng=1 m=1
-* replica 0.3u against the 160u shunt; a copy of B1 bleeds the leakage of MP3 and MT2 off G
+* replica 0.3u against the 20u shunt; a copy of B1 bleeds the leakage of MP3 and MT2 off G
 XMR G G VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMGL G B1 VSS VSS sg13_lv_nmos w=0.15u l=40u ng=1 m=1
 XMS VDC G VSS VSS sg13_lv_nmos w=20u l=0.13u ng=8 m=1
