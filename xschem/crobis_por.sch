@@ -100,7 +100,7 @@ C {devices/lab_pin.sym} 20 900 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MN8 l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 870 0 0 {name=l75 sig_type=std_logic lab=nh}
 C {devices/lab_pin.sym} 880 900 0 1 {name=l76 sig_type=std_logic lab=tap}
-C {devices/lab_pin.sym} 920 930 0 0 {name=l77 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 930 0 0 {name=l77 sig_type=std_logic lab=nh2}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 900 0 0 {name=MSW l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 870 0 0 {name=l79 sig_type=std_logic lab=nh}
@@ -219,6 +219,26 @@ T {MRC: cascode MR -> gr, gate on d6 (VDC/7), own well:
 x stays above VSS (0.16 V min, tt), so MR's Vds stays within 1.5 V
 when gr dips below VSS on a fast VDC fall; passes
 gr up to H (4/0.13: Ron << MR)} 990 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2100 0 0 {name=MN9 l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1820 2070 0 0 {name=l157 sig_type=std_logic lab=nh2}
+C {devices/lab_pin.sym} 1780 2100 0 1 {name=l158 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 1820 2130 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1820 2100 0 0 {name=l160 sig_type=std_logic lab=VSS}
+T {MN9: hysteresis part with MN8, 0.15/8: the pair adds
+18/70 of the stack's length, so the 12 mV/us ramp's
+hysteresis (static plus the sense node's lag) stays
+within 115..147 mV (0.15/10: up to 154 mV)} 1890 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 2100 0 0 {name=CNH2 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2700 2070 0 0 {name=l161 sig_type=std_logic lab=nh2}
+C {devices/lab_pin.sym} 2700 2130 0 0 {name=l162 sig_type=std_logic lab=VSS}
+T {CNH2: 4 fF on nh2, as CN1} 2790 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 3600 2100 0 0 {name=C2 model=cap_cmim w=5.4e-6 l=5.4e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 2070 0 0 {name=l163 sig_type=std_logic lab=tap}
+C {devices/lab_pin.sym} 3600 2130 0 0 {name=l164 sig_type=std_logic lab=VSS}
+T {C2: 45 fF: with the stack gates, the tap's share of C1
+near 6/7, so at ss 0 C, where the divider carries
+under 1 nA, C1 no longer lifts the tap on a slow
+rise (first 12 mV/us rise 0.683 -> 0.638 V)} 3690 2040 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=VDC}
 C {devices/opin.sym} -400 60 0 0 {name=p2 lab=PGOOD}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=VSS}
@@ -236,8 +256,8 @@ T {MD5: divider element, equal to MD1} 3690 -60 0 0 0.25 0.25 {}
 T {MD6: divider element, equal to MD1} 4590 -60 0 0 0.25 0.25 {}
 T {MD7: divider element, equal to MD1} 90 240 0 0 0.25 0.25 {}
 T {C1: 0.66 pF: on fast edges the tap follows VDC at
-0.86..0.93 x VDC (at or above 6/7, so never
-early) with no bias current (R10)} 990 240 0 0 0.25 0.25 {}
+0.84..0.87 x VDC with no bias current (R10); the
+sense node's lag keeps PGOOD low on them} 990 240 0 0 0.25 0.25 {}
 T {MP1: sense pull-up, 4 x 0.3/7.3 = W/L 1/97: against
 the NMOS stack it puts the rise at 0.62 V; the
 trip is (Vtp - k Vtn)/(1 - k a), so Vthn/Vthp
@@ -256,11 +276,12 @@ T {MN4: sense pull-down, equal to MN1} 2790 540 0 0 0.25 0.25 {}
 T {MN5: sense pull-down, equal to MN1} 3690 540 0 0 0.25 0.25 {}
 T {MN6: sense pull-down, equal to MN1} 4590 540 0 0 0.25 0.25 {}
 T {MN7: sense pull-down, equal to MN1} 90 840 0 0 0.25 0.25 {}
-T {MN8: hysteresis part: adds 1/7 of length once PGOOD is
-good, lowering the fall ~50 mV static, 90..120 mV
-on the 12 mV/us ramp} 990 840 0 0 0.25 0.25 {}
-T {MSW: shorts MN8 while not good (sb high): hysteresis
-switch, Ron << stack} 1890 840 0 0 0.25 0.25 {}
+T {MN8: hysteresis part with MN9: once PGOOD is good the
+stack is 88/70 as long, so the fall is 7 n Ut ln(88/70)
+below the rise: 56..110 mV static over corners and
+mismatch (MN8 alone, 8/7, gave 35..68 mV)} 990 840 0 0 0.25 0.25 {}
+T {MSW: shorts MN8 and MN9 while not good (sb high):
+hysteresis switch, Ron << stack} 1890 840 0 0 0.25 0.25 {}
 T {MI1P: INV1 pull-up, strong: sb follows VDC (not good)
 from 0.2 V on a 10 us ramp at ff 70 C} 2790 840 0 0 0.25 0.25 {}
 T {MI1N: INV1 pull-down, weak: switches near 0.6 VDC,

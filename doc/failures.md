@@ -210,8 +210,17 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
 - **Rise at 0.48 V at ss 0 C on every ramp (first cut).** Cause: the tap reset MRT held the divider tap at
   VSS while VDC recovered, and the divider's 46 pA lost against 1.4 nA of gate leakage. Fix: MRT removed,
   divider diodes ten times wider: rise 0.624 V at ss 0 C.
-- **Hysteresis depends on the ramp rate (open, noted).** Static 38 to 54 mV, 83 to 123 mV on the bench's
-  12 mV/us ramp, which is the one the row is judged on.
+- **Static hysteresis 30 to 54 mV, under the specification's 50 mV; the bench's ramp hid it.** Whole
+  macro, VDC forced through 100 ohm, 30 samples a corner: 61 of 93 cases under 50 mV, the worst 30.3 mV
+  at slow_cold; the detector alone gave 34.5 to 68.0 mV (por_static bench). Cause: MSW shorted one of
+  the eight stack devices, so the pull-down changed by only 8/7, and rows pgood_hyst and por_hyst read
+  the 12 mV/us ramp, whose sense-node lag adds 40 to 80 mV. Fix: MN9 (0.15/8) in series with MN8, both
+  shorted by MSW (88/70), and C2 (45 fF) from the tap to VSS; rows pgood_static_rise and
+  pgood_static_hyst judge the static thresholds. Tried (`signoff sim` of por_static and pgood, 30
+  samples, three corners): MN9 0.15/10 alone, static 60 to 113 mV but 207 mV on the first slow ramp at
+  ss; with C2 static 60 to 118 mV and up to 154 mV on the pgood bench's ramp, over the 150 mV budget;
+  CS 14 to 10 fF on top, still 152 mV. C2 at 30, 60 and 100 fF (ss, nominal): 45 fF brings the first
+  slow rise at ss from 0.683 to 0.638 V without lowering the trip on 10 ns to 10 us edges.
 - **PGOOD's release depends on the level VDC decays from (R18); not mended.** Pgood bench with decays
   (tau 100 ns) from settled 1.2, 0.9 and 0.7 V, 30 samples x 2 bands: release lag -0.17..-0.05 V from
   1.2 V, but +0.04..+0.14 V from 0.9 V and +0.18..+0.30 V from 0.7 V at tt, slow_cold and fast_hot.

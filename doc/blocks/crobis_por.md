@@ -1,6 +1,6 @@
-# crobis_por: power-on detector (third cut)
+# crobis_por: power-on detector (fourth cut)
 
-Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (44 kit devices, the reason for each size
+Ports `VDC PGOOD VSS`. Schematic `xschem/crobis_por.sch` (47 kit devices, the reason for each size
 beside it), symbol `xschem/crobis_por.sym`. The pgood deck is written by `bench/pgood.tcl` into
 `build/bench/pgood.sp` (`make decks`); the node-stress design bench is `bench/porstress.tcl`. The
 detector has no bias current: it runs from VDC and draws only its own sense current and leakage.
@@ -9,13 +9,16 @@ detector has no bias current: it runs from VDC and draws only its own sense curr
 
 - **Divider.** Seven equal PMOS diodes (MD1..MD7, 200/0.3, ng 40, each n-well on its own source) set
   tap = 6/7 VDC whatever the thresholds are. C1 (cap_cmim, 0.66 pF) from VDC onto tap makes the tap
-  follow fast edges without any bias current (R10). Nothing resets the tap.
+  follow fast edges without any bias current (R10). C2 (45 fF) from tap to VSS brings C1's share,
+  with the stack's gate charge, near 6/7, so the tap also follows slow ramps at ss 0 C, where the
+  divider carries under 1 nA. Nothing resets the tap.
 - **Current-starved sense.** A PMOS stack (MP1..MP4, 4 x 0.3/7.3, gates on VSS) pulls the sense node
-  `s` up. An NMOS stack (MN1..MN8, 8 x 0.15/10, gates on tap) pulls it down. The node trips where
-  the two currents are equal. Each inner node of the NMOS stack (n1..n6, nh) has a 4 fF cap_cmim to
-  VSS (CN1..CN6, CNH, 1.6 x 1.6 um), so none is left with only its junction on fast edges (third cut).
-- **Hysteresis.** MSW (gate `sb`) shorts MN8 while PGOOD is low. Once PGOOD is good the NMOS stack
-  is 8/7 longer, so the fall trip is lower.
+  `s` up. An NMOS stack (MN1..MN8, 8 x 0.15/10, and MN9, 0.15/8, gates on tap) pulls it down. The
+  node trips where the two currents are equal. Each inner node of the NMOS stack (n1..n6, nh, nh2) has
+  a 4 fF cap_cmim to VSS (CN1..CN6, CNH, CNH2, 1.6 x 1.6 um), so none is left with only its junction
+  on fast edges.
+- **Hysteresis.** MSW (gate `sb`) shorts MN8 and MN9 while PGOOD is low. Once PGOOD is good the NMOS
+  stack is 88/70 as long, so the fall trip lies about 7 n Ut ln(88/70) below the rise.
 - **Inverters.** INV1 (MI1P 1/0.13; MI1N 0.15/3 in series with the lockout MI1L, whose gate is on
   VDC) drives `sb`. INV2 (MOP 1/0.13, MON 2/0.13) drives PGOOD. CS (14 fF) holds `s` low on fast
   ramps.
@@ -32,12 +35,42 @@ detector has no bias current: it runs from VDC and draws only its own sense curr
 The trip follows V_trip = (Vtp - k Vtn)/(1 - k a), with a = 6/7 and k = sqrt(bn/bp). A common
 threshold shift moves it by d (1 - k)/(1 - k a), so the stacks are sized for k near 1 (R9).
 
+## Thresholds and hysteresis
+
+The static thresholds come from the por_static bench: the detector alone, VDC swept at DC up from
+0.15 V and down from 1.2 V in 0.5 mV steps, each point solved from the one before, PGOOD on 50 fF and
+read as the Definitions read it. They are what a VDC that drifts slowly near the trip sees, and the
+model's vrise and vfall are fitted from the same sweeps (bench/model.tcl). On a ramp the sense node
+lags, which raises the rise and lowers the fall, so the pgood bench's 12 mV/us ramp adds 35 to 80 mV
+of hysteresis to the static figure. The ramp part is largest at ss 0 C, where C1 and the divider's
+sub-nA current leave the tap off 6/7 after a fast decay.
+
+Thresholds over 30 mismatch samples, [min .. max]: static from `signoff sim signoff/crobis.toml
+por_static --corner C`, ramp from `signoff sim signoff/crobis.toml pgood --corner C` (both bands give the
+same values), first ramp from discharged nodes from `signoff sim signoff/crobis.toml por_dc --corner C`
+(nominal only):
+
+| figure | tt | slow_cold | fast_hot | row |
+|---|---|---|---|---|
+| static rise (V) | 0.589 .. 0.623 | 0.590 .. 0.621 | 0.590 .. 0.649 | 0.52 .. 0.72 (pgood_static_rise) |
+| static fall (V) | 0.518 .. 0.536 | 0.534 .. 0.552 | 0.502 .. 0.547 | - |
+| static hysteresis (mV) | 70.5 .. 87.5 | 56.0 .. 69.5 | 80.5 .. 110.0 | >= 50 (pgood_static_hyst) |
+| ramp rise (V) | 0.610 .. 0.635 | 0.641 .. 0.664 | 0.596 .. 0.676 | 0.52 .. 0.72 (pgood_rise) |
+| ramp fall (V) | 0.491 .. 0.508 | 0.501 .. 0.524 | 0.469 .. 0.539 | - |
+| ramp hysteresis (mV) | 115.4 .. 132.1 | 134.4 .. 147.0 | 119.9 .. 146.4 | >= 50 (pgood_hyst), budget 80 .. 150 |
+| first ramp rise / hysteresis | 0.623 V / 122.6 mV | 0.640 V / 126.5 mV | 0.627 V / 130.6 mV | >= 50 mV (por_hyst) |
+
+The idle bench at tt (`signoff sim signoff/crobis.toml idle --corner tt`) gives i_por_na 201.5 nA and
+i_lim_por_na 263.8 nA (row idle, 400 nA; the third cut drew 219.6 and 281.8 nA).
+
 ## Release from a settled level (R18): open
 
 The release lag is taken from 100 ns decays that start from settled 1.2, 0.9 and 0.7 V, and
 release_lag_v is the worst of the three. PGOOD releases early from 1.2 V but late from the lower
 levels, because MR fires only once VDC has fallen about a threshold below the held copy H. The
-detector is unchanged (third cut), so row release_lag is missed at every corner.
+release path is the third cut's, so row release_lag is missed at every corner; the tables below are
+the third cut's runs. On the fourth cut the pgood bench gives release_lag_v +0.205 .. +0.235 V (tt),
++0.277 .. +0.313 V (slow_cold) and +0.143 .. +0.211 V (fast_hot).
 
 `signoff sim signoff/crobis.toml pgood --corner C -j 2 --out build/signoff/por_C`, 30 samples x 2
 bands; [min .. max] over the 60 values:
@@ -117,31 +150,25 @@ with "timestep too small" on the slow ramp, in the bank and at rfp. Against the 
 moves 0.6 mV, fall_v 0.02 mV and each lag less than 1.1 mV. A corner of 60 runs took 177 to 192 s
 on two cores, about 18 core-minutes for CI's 180 runs, down from about 60.
 
-## The por_dc bench
+## The por_dc and por_static benches
 
-`bench/por_dc.sp` (bench por_dc) drives the detector alone with the model bench's ramp: VDC from 0 to
-1.2 V and back to 0 at 12 mV/us, starting from discharged nodes, with PGOOD into 50 fF. PGOOD is read as
-the model bench reads it, asserted where V(PGOOD) > 0.5 V(VDC) and judged from VDC = 0.2 V, so rise_v
-and fall_v are the model's vrise and vfall. Row por_hyst (at least 0.05 V, three corners, no samples)
-holds hyst_v. A run takes about 5 s, so the planted hysteresis fault is aimed at this row (design
-review F4).
+`bench/por_dc.sp` (bench por_dc) drives the detector alone on a ramp of VDC from 0 to 1.2 V and back to
+0 at 12 mV/us, starting from discharged nodes, with PGOOD into 50 fF: the first slow power-up. Row
+por_hyst (at least 0.05 V, three corners, no samples) holds its hyst_v. `bench/por_static.sp` (bench
+por_static) takes the static thresholds from two DC sweeps, and rows pgood_static_rise and
+pgood_static_hyst hold them with 30 samples at three corners. Both read PGOOD as the Definitions do,
+asserted where V(PGOOD) > 0.5 V(VDC) and judged from VDC = 0.2 V. A por_static run takes about 2 s, so
+the planted hysteresis fault is aimed at row pgood_static_hyst (design review F4).
 
-`signoff sim signoff/crobis.toml por_dc --corner C -j 1`, detector of commit 33d8cb2:
+The sweeps start at 0.15 V: below it the mismatch models need about 400 Newton iterations a point, and
+starting there leaves every figure of the 90 runs unchanged (2.9 against 12 core-minutes).
 
-| corner | rise_v (V) | fall_v (V) | hyst_v (mV) |
-|---|---|---|---|
-| tt | 0.62698 | 0.53119 | 95.8 |
-| slow_cold | 0.69493 | 0.50478 | 190.1 |
-| fast_hot | 0.62759 | 0.53486 | 92.7 |
-
-At tt the model bench fitted the same vrise and vfall (tt band 0, design review F4). At slow_cold the
-rise is about 60 mV above the pgood bench's slow ramp (0.612 to 0.633 V over its 60 runs, first table above) and the
-hysteresis is above the 80 to 150 mV budget. The pgood bench's slow ramp follows its decays and
-dropouts, while this one starts from discharged nodes. A hand copy of the deck at slow_cold that also
-saved the tap put it at 0.90 x VDC at VDC = 0.48 V and 0.89 x VDC at the rise, against 6/7 = 0.857, and
-a tap above 6/7 delays the trip. A likely cause is that the ramp's current through C1 (about 8 nA at
-12 mV/us) outweighs the divider's 0.46 nA at 0.6 V, ss 0 C, but this was not traced further. The rise stays
-inside row pgood_rise's 0.72 V, without mismatch, and no row covers a first slow power-up with samples.
+On the first slow rise at ss 0 C the divider carries under 1 nA, so the tap follows C1's capacitive
+share rather than 6/7. Without C2 that share was about 0.89 (C1 against the stack's gate charge), and the
+first rise came at 0.683 to 0.695 V; C2 brings the share near 6/7 and the rise to 0.640 V.
+`signoff sim signoff/crobis.toml por_dc --corner tt,slow_cold,fast_hot --samples 30`, fourth cut, gives
+rise 0.606 to 0.640 V (tt), 0.626 to 0.652 V (slow_cold) and 0.608 to 0.669 V (fast_hot), with 115 to
+130, 120 to 130 and 120 to 152 mV of hysteresis.
 
 ## What the third cut changed, and why: node stress on fast edges
 
@@ -334,10 +361,9 @@ Static trips of the second cut's netlisted block come from a DC sweep up then do
   The second cut gave the same 1.522 V at tt band 0.
 - **The stack node caps (4 fF each) were checked on 10 and 30 ns edges only**; faster edges were not
   run.
-- **The hysteresis depends on the ramp rate.** On the 12 mV/us ramp it is 82..127 mV (third cut,
-  signoff pgood, three corners). At DC it was only 38..54 mV (second cut), because `s` lags at nA currents: about +20 mV on the rise and -30..-65 mV on the
-  fall. A VDC slower than the bench gets less hysteresis than the table shows. A larger static part
-  (2 of 9) pushes the ss bench figure to the 150 mV edge.
+- **The hysteresis depends on the ramp rate.** 56..110 mV static, 115..147 mV on the 12 mV/us ramp
+  (Thresholds and hysteresis). A VDC slower than the bench gets the static figure. MN9 at 0.15/10
+  (a switched part of 2/9) gave 60..118 mV static but up to 154 mV on the ramp, over the 150 mV budget.
 - **The release is late from settled levels below about 1 V** (row release_lag, R18): see
   "Release from a settled level".
 - Not tested:
