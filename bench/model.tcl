@@ -38,22 +38,26 @@ proc phasor {t x t0 t1} {
     return [list [expr {2.0 * [meanprod $t $x $c $t0 $t1]}] [expr {-2.0 * [meanprod $t $x $s $t0 $t1]}]]
 }
 
-# detector: crobis_por alone, VDC forced 0 -> 1.2 V -> 0 at 12 mV/us
-set body [::crobis::bench::preamble "crobis model: detector ramp"]
-append body "\nVvdc vdc 0 pwl(0 0 100u 1.2 200u 0)\nxpor vdc pgood 0 crobis_por\nCPG pgood 0 50f"
-append body "\n.option method=gear reltol=1e-4\n.save v(vdc) v(pgood)\n.tran 10n 200u 0 50n"
-set d [readraw [::crobis::bench::run detector $body]]
-set t [vec $d time]
-set vv [vec $d v(vdc)]
-set on [lmap p [vec $d v(pgood)] v $vv {expr {$v >= 0.2 ? $p - 0.5 * $v : -1.0}}]
-set t_rise [cross $t $on 0.0 rise]
-set t_fall [cross $t $on 0.0 fall 100e-6]
-if {$t_rise eq "" || $t_fall eq ""} {
-    puts stderr "model: PGOOD does not both assert and release on the detector's ramp"
-    exit 1
+# detector: crobis_por alone, its static thresholds from DC sweeps of VDC up from 0.15 V and down from
+# 1.2 V, as the por_static bench takes them; a ramp's lag would add 40 to 80 mV of hysteresis that a VDC
+# drifting slowly near the trip never sees. The sweeps are read against their point index, since the
+# sweep down runs backwards.
+foreach {name sweep edge} {vrise "0.15 1.2 0.5m" rise vfall "1.2 0.15 -0.5m" fall} {
+    set body [::crobis::bench::preamble "crobis model: detector, $name"]
+    append body "\nVvdc vdc 0 0\nxpor vdc pgood 0 crobis_por\nCPG pgood 0 50f"
+    append body "\n.option method=gear reltol=1e-4\n.save v(vdc) v(pgood)\n.dc Vvdc $sweep"
+    set d [readraw [::crobis::bench::run detector_$name $body]]
+    set vv [vec $d v(vdc)]
+    set k {}
+    for {set i 0} {$i < [llength $vv]} {incr i} { lappend k $i }
+    set on [lmap p [vec $d v(pgood)] v $vv {expr {$v >= 0.2 ? $p - 0.5 * $v : -1.0}}]
+    set at [cross $k $on 0.0 $edge]
+    if {$at eq ""} {
+        puts stderr "model: PGOOD has no $edge on the detector's DC sweep ($sweep)"
+        exit 1
+    }
+    set $name [valueat $k $vv $at]
 }
-set vrise [valueat $t $vv $t_rise]
-set vfall [valueat $t $vv $t_fall]
 
 # limiter: crobis_lim alone, VDC swept. It snaps on (tt: from 0.2 uA to 1 mA within 0.5 mV), so its
 # 1 uA point is the clip.

@@ -53,7 +53,7 @@ vrise stops the simulation at time zero with `$fatal` and a message naming the f
 | gin0, gin1, bin0, bin1 | S, S/V | fit run: fundamental of I(RFP) over V(RFP,RFN) into 20 kohm |
 | cout | F | fit run: time constant of VDC after each level's load step |
 | vclip | V | crobis_lim alone, DC sweep: VDC at 1 uA (it snaps on there) |
-| vrise, vfall | V | crobis_por alone, VDC ramped 0 to 1.2 V and back at 12 mV/us |
+| vrise, vfall | V | crobis_por alone, DC sweeps of VDC up from 0.15 V and down from 1.2 V (static thresholds, as row pgood_static_hyst) |
 
 `tests/cases/crobis_rnm.params` is a hand-written test input, and the other `crobis_rnm_*.params` files
 there are broken on purpose.
@@ -62,7 +62,7 @@ there are broken on purpose.
 
 `bench/model.tcl` (bench `model` in signoff/crobis.toml) runs at one corner and band:
 
-1. crobis_por alone on the slow ramp, for vrise and vfall (200 us, seconds);
+1. crobis_por alone in two DC sweeps, for vrise and vfall (seconds);
 2. crobis_lim alone in a DC sweep, for vclip;
 3. the fit run: the whole macro warm from VDC = 0.85 V, 2.8 us, at -10.5, -12.5 and -14.5 dBm available,
    each level 20 kohm and then 20 kohm || 40 kohm; the Thevenin source and input admittance of each level
