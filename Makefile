@@ -119,12 +119,15 @@ mismatch-vcr: netlist
 # Outside CI: the PGOOD rows with 300 samples, and the 100 us PCE run at slow_cold (R4), each written to a
 # CSV under results/.
 PGOOD_SIM = signoff sim $(SIMFLAGS) bench/pgood300.toml pgood --corner tt,slow_cold,fast_hot --out $(BUILD)/pgood300
+STATIC_SIM = signoff sim $(SIMFLAGS) bench/pgood300.toml por_static --corner tt,slow_cold,fast_hot --out $(BUILD)/static300
 LONG_SIM = signoff sim $(SIMFLAGS) bench/pcelong.toml pce --corner slow_cold --at band=0,1 --at tlong_us=100 --out $(BUILD)/pce_long
 
 pgood-300: netlist decks layout
 	@mkdir -p results
 	{ $(call stamp,make pgood-300); echo '$(PGOOD_SIM)'; $(PGOOD_SIM); } 2>&1 | tee results/pgood_300.txt
 	$(PYTHON_EXE) tools/samples_csv results/pgood_300.txt results/pgood_300.csv rise_v,fall_v,hyst_v,early_v,release_lag_v,i_vdc_na 300
+	{ $(call stamp,make pgood-300); echo '$(STATIC_SIM)'; $(STATIC_SIM); } 2>&1 | tee results/por_static_300.txt
+	$(PYTHON_EXE) tools/samples_csv results/por_static_300.txt results/por_static_300.csv rise_v,fall_v,hyst_v 300
 
 pce-long: netlist decks layout
 	@mkdir -p results
@@ -149,16 +152,17 @@ sweep-load: netlist decks layout
 	{ $(call stamp,make sweep-load); echo '$(LOAD_SIM)'; $(LOAD_SIM); } 2>&1 | tee results/sweep_load.txt
 	$(PYTHON_EXE) tools/sweep_csv results/sweep_load.txt results/sweep_load.csv pin_dbm,pce_pct,vdc_v,loss_db
 
-# The datasheet's curves from the sweeps' CSVs; the PGOOD thresholds only once make pgood-300 has left its CSV.
+# The datasheet's curves from the sweeps' CSVs; the PGOOD thresholds only once make pgood-300 has left its CSVs.
 PLOTDIR ?= doc
 PGOOD_CSV ?= results/pgood_300.csv
+STATIC_CSV ?= results/por_static_300.csv
 plots:
 	@command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed"; exit 1; }
 	@for f in results/sweep_power.csv results/cold_start.csv results/sweep_load.csv; do \
 	  test -s $$f || { echo "plots: no $$f (make sweep-power, make sweep-load)"; exit 1; }; done
 	@test -s $(PGOOD_CSV) || echo "plots: no $(PGOOD_CSV), so no $(PLOTDIR)/pgood_hyst.png"
 	@rm -rf $(BUILD)/plots.tmp && mkdir -p $(BUILD)/plots.tmp $(PLOTDIR)
-	gnuplot -e "power='results/sweep_power.csv'; start='results/cold_start.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; folder='$(BUILD)/plots.tmp'" tools/plots.gp
+	gnuplot -e "power='results/sweep_power.csv'; start='results/cold_start.csv'; load='results/sweep_load.csv'; pgood='$(if $(wildcard $(PGOOD_CSV)),$(PGOOD_CSV))'; pstatic='$(if $(wildcard $(STATIC_CSV)),$(STATIC_CSV))'; folder='$(BUILD)/plots.tmp'" tools/plots.gp
 	cp $(BUILD)/plots.tmp/*.png $(PLOTDIR)/
 
 clean:

@@ -1,5 +1,5 @@
-# make plots: gnuplot -e "power='...'; start='...'; load='...'; pgood='...'; folder='doc'" tools/plots.gp
-# pgood may be empty, and then pgood_hyst.png is not drawn.
+# make plots: gnuplot -e "power='...'; start='...'; load='...'; pgood='...'; pstatic='...'; folder='doc'" tools/plots.gp
+# pgood may be empty, and then pgood_hyst.png is not drawn; pstatic may be empty, and then it has no static points.
 set terminal pngcairo size 640,420 font "Sans,9" noenhanced
 set datafile separator comma
 set datafile columnheaders
@@ -102,10 +102,14 @@ set ytics mirror
 
 if (strlen(pgood) == 0) { exit }
 
-# generated: doc/pgood_hyst.png from the PGOOD mismatch run
+# generated: doc/pgood_hyst.png from the PGOOD mismatch runs: the pgood bench's 12 mV/us ramp (filled)
+# and, where pstatic names its CSV, the detector's static thresholds (open)
 set output folder."/pgood_hyst.png"
 eval footnote(pgood)
-set title "PGOOD thresholds over the mismatch samples (VDC forced, slow ramp)"
+if (strlen(pstatic) > 0) {
+    set label 2 origin(pstatic) at screen 0.01, 0.05 font ',7' textcolor '#606060'
+}
+set title "PGOOD thresholds over the mismatch samples (VDC forced)"
 set xlabel "rise threshold (V)"
 set ylabel "fall threshold (V)"
 set autoscale xy
@@ -114,6 +118,15 @@ set xrange [*:*]
 set yrange [*:*]
 set key top left
 member(c, y) = (strcol("corner") eq c) ? column(y) : NaN
-plot for [i=1:3] pgood using (member(word(corners, i), "rise_v")):(member(word(corners, i), "fall_v")) \
-    with points lc rgb colour(i) pt 7 ps 0.5 title word(corners, i)
-print "plots.gp: generated ".folder."/pgood_hyst.png from ".pgood
+if (strlen(pstatic) > 0) {
+    plot for [i=1:3] pgood using (member(word(corners, i), "rise_v")):(member(word(corners, i), "fall_v")) \
+        with points lc rgb colour(i) pt 7 ps 0.5 title word(corners, i)." 12 mV/us", \
+        for [i=1:3] pstatic using (member(word(corners, i), "rise_v")):(member(word(corners, i), "fall_v")) \
+        with points lc rgb colour(i) pt 6 ps 0.5 title word(corners, i)." static", \
+        x - 0.05 with lines lc rgb "#808080" dt 2 title "50 mV hysteresis"
+} else {
+    plot for [i=1:3] pgood using (member(word(corners, i), "rise_v")):(member(word(corners, i), "fall_v")) \
+        with points lc rgb colour(i) pt 7 ps 0.5 title word(corners, i)." 12 mV/us", \
+        x - 0.05 with lines lc rgb "#808080" dt 2 title "50 mV hysteresis"
+}
+print "plots.gp: generated ".folder."/pgood_hyst.png from ".pgood.(strlen(pstatic) > 0 ? " and ".pstatic : "")
