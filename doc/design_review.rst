@@ -2,7 +2,7 @@ Crobis design review
 ====================
 
 One table holds every finding of the plan's reviews (R1 to R18), the four cases of the second review
-(C1 to C4) and each planted fault (F1 to F4). Severity is high where a row of the specification fails or the
+and one found later (C1 to C5) and each planted fault (F1 to F4). Severity is high where a row of the specification fails or the
 macro does not start, medium where a budget or the judgement of a row is at stake, and low otherwise.
 Status names the run behind it: "CI" is the whole ``signoff run`` of the README's results table, and
 ``signoff sim`` runs are named with their bench and corner.
@@ -28,7 +28,8 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - boost falls with swing (narrow long clamps); gate peak <= 1.5 V design
      - clamp bench oxide_v, rows oxide and vds
-     - open: 3.3 V on the bank pump at 0 dBm, because the limiter does not hold VDC (R12)
+     - open: 3.3 V on the bank pump at 0 dBm; its diodes KC1 and KC2 exceed the limits at the -12 dBm
+       point as well, so holding VDC (R12) alone does not close it
    * - R3
      - the bridge crowbars through the coil with no RF and VDC held
      - high
@@ -173,6 +174,12 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - two windows 3 us apart; a run not steady is run again twice as long, up to 24 us
      - bench/pce.tcl
      - fixed; every corner's steady run is 6 us in CI's run of commit 1db7f44
+   * - C5
+     - static hysteresis 30 to 54 mV; the ramp-only rows hid it
+     - high
+     - MN9 with MN8 under MSW; C2 on the tap
+     - rows pgood_static_rise, pgood_static_hyst
+     - met: at least 56 mV (CI)
    * - F1
      - planted: the selector's latch half MLP2 fed from VDC instead of VSW
      - high
@@ -194,17 +201,12 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - a patched copy gave pass_pct 0.61 to 1.22 % at the three corners against 99.999 to 100.01 % on the
        product, LVS matching on the copy (signoff sim and signoff run --only lvs,drc of signoff/core.toml)
    * - F4
-     - planted: the detector's hysteresis device MN8 drawn 1.5 um wide instead of 0.15 um, so the fall
-       threshold moves up towards the rise, and the model's fitted vfall with it
+     - planted: the detector's hysteresis device MN8 drawn 1.5 um wide instead of 0.15 um, so the static
+       fall threshold moves up towards the rise, and the model's fitted vfall with it
      - high
      - tests/faults/hysteresis_device_wide.patch, a [[fault]] of signoff/crobis.toml aimed at row
-       por_hyst, because a fault run of the model bench (about 19 core-minutes) or the pgood bench
-       (about 24) does not fit CI's time
-     - por_dc bench (bench/por_dc.sp, the detector alone on the model bench's ramp), row por_hyst
-     - caught on a patched copy of commit 33d8cb2: hyst_v 24.3, -20.0 and 28.6 mV at tt, slow_cold and
-       fast_hot against 95.8, 190.1 and 92.7 mV on the product (``signoff sim signoff/crobis.toml
-       por_dc --corner C -j 1``). The model bench at tt band 0 (``signoff sim signoff/crobis.toml model
-       --corner tt --at band=0 -j 1 --out build/model_ok``, the same on the copy): vrise_v 0.62698 V on
-       the product and 0.61815 V patched, vfall_v 0.53119 and 0.59381 V, pce_err_pp 3.3003 and 3.2983
-       pp (crobis_core extracted), so row model_pce does not see the fault; signoff's faults check itself
-       was not run here
+       pgood_static_hyst (the por_static bench takes about 2 s a run)
+     - por_static bench (bench/por_static.sp, the detector alone in DC sweeps), row pgood_static_hyst
+     - caught on a patched copy: static hysteresis 30.0 to 63.0 mV, 71 of 90 samples under 50 mV,
+       against 56.0 to 110.0 mV on the product (``signoff sim`` of por_static, 30 samples at three
+       corners)

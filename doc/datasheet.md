@@ -260,8 +260,8 @@ figures are the worst that signoff judged in CI's run named under Electrical cha
 | row | limit | worst figure (where) | cause |
 |---|---|---|---|
 | vdc_max | at most 1.25 V | 1.766 V (slow_cold, band 0) | the limiter's first cut acts about 300 ns late on the 0 dBm step, with every loop node on nA |
-| oxide | at most 1.65 V | 3.338 V (slow_cold, band 0) | the bank's pump devices see the 0 dBm swing that the limiter does not hold |
-| vds | at most 1.5 V | 3.338 V (slow_cold, band 0) | as oxide |
+| oxide | at most 1.65 V | 3.338 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
+| vds | at most 1.5 V | 3.338 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
 | bank_junction | at least 0 V | -0.378 V (slow_cold, band 0) | at 0 dBm the RF pins swing below VSS while VDC is not held |
 | start | at most 1000 ns | no t90 (tt, band 0) | the band-0 cold start stalls at 0.43 V: the switch-gate rail stays near VDC |
 | final_match | at most 2 % | 41.2 % (tt, band 0) | the same stall |
@@ -327,3 +327,5 @@ release from a settled level lags (row release_lag, not met).
 not hold VDC: a 0 dBm step takes VDC to 1.44 to 1.77 V over the three corners, against the
 specification's 1.25 V (row vdc_max, not met), and the bank's pump devices see up to 3.3 V. Until the
 limiter's second design, a system that can see 0 dBm at the pins needs its own limit ahead of the macro.
+Such a limit does not bring the bank's pump diodes within these limits, which they exceed at the -12 dBm
+operating point as well.
