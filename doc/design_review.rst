@@ -77,9 +77,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - high
      - trip from cancelling Vthn and Vthp terms
      - pgood bench, rows pgood_rise and pgood_hyst, 30 samples at three corners
-     - met at CI's corners, and in all 900 samples of ``make pgood-300`` (300 at each corner: rise 0.587
-       to 0.693 V, hysteresis at least 80.8 mV, results/pgood_300.csv); at the sf crossing the rise falls
-       to 0.438 V (doc/corners.md; pending)
+     - met at CI's corners; ``make pgood-300`` (300 samples a corner, results/pgood_300.csv and
+       results/por_static_300.csv): ramp rise 0.587 to 0.692 V, static hysteresis at least 54 mV, but one
+       fast_hot sample rises statically at 0.732 V (pending); at the sf crossing the rise falls to 0.438 V
+       (doc/corners.md, third cut; pending)
    * - R10
      - PGOOD stays asserted as VDC collapses
      - high
@@ -145,10 +146,10 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - decays from settled 1.2, 0.9 and 0.7 V in the bench; the detector's release is not mended (a
        level-true release needs a biased comparator that the idle budget does not leave room for)
      - pgood bench lag12_v, lag09_v, lag07_v, row release_lag
-     - open: up to +0.30 V at slow_cold (CI); an attempt with the release device's gate on the tap
+     - open: up to +0.31 V at slow_cold (CI); an attempt with the release device's gate on the tap
        reached +0.187 V (pgood bench, three corners, signoff sim) and was not adopted
-       (doc/attempts/por_release.patch); ``make pgood-300`` gave 0.173 to 0.309 V over 900 samples,
-       and in one slow_cold sample PGOOD was still asserted at 0.2 V in the decay from 0.7 V
+       (doc/attempts/por_release.patch); ``make pgood-300`` gave 0.138 to 0.316 V over 900 samples,
+       and in two slow_cold samples PGOOD was still asserted at 0.2 V in the decay from 0.7 V
    * - C1
      - limiter overshoot only tested from 0 V
      - high
@@ -209,4 +210,4 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
      - por_static bench (bench/por_static.sp, the detector alone in DC sweeps), row pgood_static_hyst
      - caught on a patched copy: static hysteresis 30.0 to 63.0 mV, 71 of 90 samples under 50 mV,
        against 56.0 to 110.0 mV on the product (``signoff sim`` of por_static, 30 samples at three
-       corners)
+       corners); caught in CI's run of commit 47475cc (faults passed)

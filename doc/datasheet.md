@@ -57,7 +57,7 @@ specification's; the macro does not yet serve the bottom 6 to 10 dB of the input
 ## Electrical characteristics
 
 The table was printed by `tools/datasheet_table` from the folder of CI's run (`.ci/run` on a clean clone
-of commit 2e499f2, empty HOME, 2026-12-24): `signoff run signoff/crobis.toml` at tt, slow_cold and
+of commit 47475cc, empty HOME, 2026-12-25): `signoff run signoff/crobis.toml` at tt, slow_cold and
 fast_hot in both bands, with 30 mismatch samples on the PGOOD and limiter rows. min and max are over
 the three corners and the samples, and typ is the tt value (the mean of its samples). crobis_core is its
 extracted layout in every bench, while the limiter and the detector are simulated from their schematics.
@@ -66,38 +66,40 @@ the bank rows in band 0 only.
 
 | parameter | condition | band | min | typ | max | unit | limit | from |
 |---|---|---|---|---|---|---|---|---|
-| power conversion efficiency | -12.00 dBm into the pins, 20 kohm | 0 | 64.63 | 72.15 | 74.48 | % | >= 45 | extracted core, limiter and detector schematic |
-| power conversion efficiency | -12.00 dBm into the pins, 20 kohm | 1 | 66.21 | 74.59 | 78.07 | % | >= 45 | extracted core, limiter and detector schematic |
+| power conversion efficiency | -12.00 dBm into the pins, 20 kohm | 0 | 64.77 | 72.17 | 74.49 | % | >= 45 | extracted core, limiter and detector schematic |
+| power conversion efficiency | -12.00 dBm into the pins, 20 kohm | 1 | 66.36 | 74.61 | 78.09 | % | >= 45 | extracted core, limiter and detector schematic |
 | loss, available to input power | at the PCE point | 0 | 2.201 | 2.201 | 2.201 | dB | <= 3 | extracted core, limiter and detector schematic |
 | loss, available to input power | at the PCE point | 1 | 2.402 | 2.402 | 2.402 | dB | <= 3 | extracted core, limiter and detector schematic |
-| voltage conversion ratio | 1.00 V differential peak, ideal source | 0 | 72.3 | 75.93 | 77.97 | % | >= 65 | extracted core, limiter and detector schematic |
-| voltage conversion ratio | 1.00 V differential peak, ideal source | 1 | 72.36 | 75.95 | 78 | % | >= 65 | extracted core, limiter and detector schematic |
-| VDC, warm start settled | -12 dBm available, 20 kohm | 0 | 0.4119 | 0.7301 | 0.7301 | V | >= 0.5 | extracted core, limiter and detector schematic |
-| VDC, warm start settled | -12 dBm available, 20 kohm | 1 | 0.6691 | 0.7445 | 0.7445 | V | >= 0.5 | extracted core, limiter and detector schematic |
-| cold start final VDC against warm | -12 dBm available | 0 | 0.3449 | 41.19 | 41.19 | % | <= 2 | extracted core, limiter and detector schematic |
-| cold start final VDC against warm | -12 dBm available | 1 | 0.09291 | 0.1163 | 0.3057 | % | <= 2 | extracted core, limiter and detector schematic |
-| PGOOD rising threshold | VDC ramp 12 mV/us, 30 samples | 0 | 0.5959 | 0.6261 | 0.6762 | V | >= 0.52, <= 0.72 | extracted core, limiter and detector schematic |
-| PGOOD rising threshold | VDC ramp 12 mV/us, 30 samples | 1 | 0.5959 | 0.6261 | 0.6761 | V | >= 0.52, <= 0.72 | extracted core, limiter and detector schematic |
-| PGOOD hysteresis | VDC ramp 12 mV/us, 30 samples | 0 | 0.08288 | 0.09522 | 0.1247 | V | >= 0.05 | extracted core, limiter and detector schematic |
-| PGOOD hysteresis | VDC ramp 12 mV/us, 30 samples | 1 | 0.08288 | 0.09522 | 0.1247 | V | >= 0.05 | extracted core, limiter and detector schematic |
-| lowest VDC with PGOOD asserted | 10 ns and 100 us ramps, 30 samples | 0 | 0.596 | 0.6262 | 0.6762 | V | >= 0.52 | extracted core, limiter and detector schematic |
-| lowest VDC with PGOOD asserted | 10 ns and 100 us ramps, 30 samples | 1 | 0.5959 | 0.6262 | 0.6763 | V | >= 0.52 | extracted core, limiter and detector schematic |
-| PGOOD release lag | 100 ns decay from 1.2, 0.9, 0.7 V, 30 samples | 0 | 0.1747 | 0.2503 | 0.305 | V | <= 0.05 | extracted core, limiter and detector schematic |
-| PGOOD release lag | 100 ns decay from 1.2, 0.9, 0.7 V, 30 samples | 1 | 0.1751 | 0.2503 | 0.3052 | V | <= 0.05 | extracted core, limiter and detector schematic |
-| VDC at first PGOOD assertion | 0 dBm step, real RF | 0 | 1.291 | 1.559 | 1.559 | V | >= 0.52 | extracted core, limiter and detector schematic |
-| VDC at first PGOOD assertion | 0 dBm step, real RF | 1 | 1.281 | 1.542 | 1.542 | V | >= 0.52 | extracted core, limiter and detector schematic |
+| voltage conversion ratio | 1.00 V differential peak, ideal source | 0 | 72.3 | 75.93 | 77.99 | % | >= 65 | extracted core, limiter and detector schematic |
+| voltage conversion ratio | 1.00 V differential peak, ideal source | 1 | 72.36 | 75.95 | 78.02 | % | >= 65 | extracted core, limiter and detector schematic |
+| VDC, warm start settled | -12 dBm available, 20 kohm | 0 | 0.4119 | 0.7302 | 0.7302 | V | >= 0.5 | extracted core, limiter and detector schematic |
+| VDC, warm start settled | -12 dBm available, 20 kohm | 1 | 0.6691 | 0.7446 | 0.7446 | V | >= 0.5 | extracted core, limiter and detector schematic |
+| cold start final VDC against warm | -12 dBm available | 0 | 0.3225 | 41.2 | 41.2 | % | <= 2 | extracted core, limiter and detector schematic |
+| cold start final VDC against warm | -12 dBm available | 1 | 0.1118 | 0.1118 | 0.3037 | % | <= 2 | extracted core, limiter and detector schematic |
+| PGOOD rising threshold | VDC ramp 12 mV/us, 30 samples | 0 | 0.5955 | 0.6219 | 0.6757 | V | >= 0.52, <= 0.72 | extracted core, limiter and detector schematic |
+| PGOOD rising threshold | VDC ramp 12 mV/us, 30 samples | 1 | 0.5955 | 0.6218 | 0.6757 | V | >= 0.52, <= 0.72 | extracted core, limiter and detector schematic |
+| PGOOD hysteresis | VDC ramp 12 mV/us, 30 samples | 0 | 0.1154 | 0.122 | 0.147 | V | >= 0.05 | extracted core, limiter and detector schematic |
+| PGOOD hysteresis | VDC ramp 12 mV/us, 30 samples | 1 | 0.1154 | 0.122 | 0.147 | V | >= 0.05 | extracted core, limiter and detector schematic |
+| PGOOD rising threshold, static | VDC swept up at DC, 30 samples | - | 0.5887 | 0.6062 | 0.6487 | V | >= 0.52, <= 0.72 | detector schematic alone |
+| PGOOD hysteresis, static | VDC swept up and down at DC, 30 samples | - | 0.056 | 0.07915 | 0.11 | V | >= 0.05 | detector schematic alone |
+| lowest VDC with PGOOD asserted | 10 ns and 100 us ramps, 30 samples | 0 | 0.5956 | 0.6219 | 0.6759 | V | >= 0.52 | extracted core, limiter and detector schematic |
+| lowest VDC with PGOOD asserted | 10 ns and 100 us ramps, 30 samples | 1 | 0.5956 | 0.6219 | 0.6759 | V | >= 0.52 | extracted core, limiter and detector schematic |
+| PGOOD release lag | 100 ns decay from 1.2, 0.9, 0.7 V, 30 samples | 0 | 0.1428 | 0.2194 | 0.3124 | V | <= 0.05 | extracted core, limiter and detector schematic |
+| PGOOD release lag | 100 ns decay from 1.2, 0.9, 0.7 V, 30 samples | 1 | 0.1431 | 0.2194 | 0.3127 | V | <= 0.05 | extracted core, limiter and detector schematic |
+| VDC at first PGOOD assertion | 0 dBm step, real RF | 0 | 1.337 | 1.558 | 1.558 | V | >= 0.52 | extracted core, limiter and detector schematic |
+| VDC at first PGOOD assertion | 0 dBm step, real RF | 1 | 1.313 | 1.506 | 1.506 | V | >= 0.52 | extracted core, limiter and detector schematic |
 | PGOOD asserted below 0.52 V | -12 dBm cold start | 0 | 0 | 0 | 0 | ns | <= 0 | extracted core, limiter and detector schematic |
 | PGOOD asserted below 0.52 V | -12 dBm cold start | 1 | 0 | 0 | 0 | ns | <= 0 | extracted core, limiter and detector schematic |
-| VDC peak | 0 dBm available, three steps | 0 | 1.48 | 1.67 | 1.766 | V | <= 1.25 | extracted core, limiter and detector schematic |
-| VDC peak | 0 dBm available, three steps | 1 | 1.44 | 1.647 | 1.735 | V | <= 1.25 | extracted core, limiter and detector schematic |
-| largest gate-oxide voltage, sg13_lv | 0 dBm available | 0 | 2.94 | 3.23 | 3.338 | V | <= 1.65 | extracted core, limiter and detector schematic |
-| largest gate-oxide voltage, sg13_lv | 0 dBm available | 1 | 2.837 | 3.159 | 3.268 | V | <= 1.65 | extracted core, limiter and detector schematic |
-| largest drain-source voltage, sg13_lv | 0 dBm available | 0 | 2.94 | 3.23 | 3.338 | V | <= 1.5 | extracted core, limiter and detector schematic |
-| largest drain-source voltage, sg13_lv | 0 dBm available | 1 | 2.837 | 3.159 | 3.268 | V | <= 1.5 | extracted core, limiter and detector schematic |
-| lowest bank switch terminal | 0 dBm available | 0 | -0.3777 | -0.3471 | -0.3181 | V | >= 0 | extracted core, limiter and detector schematic |
-| lowest bank switch terminal | 0 dBm available | 1 | -0.3768 | -0.3468 | -0.3177 | V | >= 0 | extracted core, limiter and detector schematic |
-| limiter + detector current | VDC = 1.0 V, no RF | 0 | 281.8 | 281.8 | 281.8 | nA | <= 400 | extracted core, limiter and detector schematic |
-| limiter + detector current | VDC = 1.0 V, no RF | 1 | 281.8 | 281.8 | 281.8 | nA | <= 400 | extracted core, limiter and detector schematic |
+| VDC peak | 0 dBm available, three steps | 0 | 1.48 | 1.689 | 1.767 | V | <= 1.25 | extracted core, limiter and detector schematic |
+| VDC peak | 0 dBm available, three steps | 1 | 1.44 | 1.661 | 1.736 | V | <= 1.25 | extracted core, limiter and detector schematic |
+| largest gate-oxide voltage, sg13_lv | 0 dBm available | 0 | 2.94 | 3.26 | 3.34 | V | <= 1.65 | extracted core, limiter and detector schematic |
+| largest gate-oxide voltage, sg13_lv | 0 dBm available | 1 | 2.837 | 3.181 | 3.269 | V | <= 1.65 | extracted core, limiter and detector schematic |
+| largest drain-source voltage, sg13_lv | 0 dBm available | 0 | 2.94 | 3.26 | 3.34 | V | <= 1.5 | extracted core, limiter and detector schematic |
+| largest drain-source voltage, sg13_lv | 0 dBm available | 1 | 2.837 | 3.181 | 3.269 | V | <= 1.5 | extracted core, limiter and detector schematic |
+| lowest bank switch terminal | 0 dBm available | 0 | -0.3778 | -0.3472 | -0.3182 | V | >= 0 | extracted core, limiter and detector schematic |
+| lowest bank switch terminal | 0 dBm available | 1 | -0.3769 | -0.3469 | -0.3178 | V | >= 0 | extracted core, limiter and detector schematic |
+| limiter + detector current | VDC = 1.0 V, no RF | 0 | 263.8 | 263.8 | 263.8 | nA | <= 400 | extracted core, limiter and detector schematic |
+| limiter + detector current | VDC = 1.0 V, no RF | 1 | 263.8 | 263.8 | 263.8 | nA | <= 400 | extracted core, limiter and detector schematic |
 | rectifier leakage after RF off | VDC = 1.0 V | 0 | 26.29 | 26.29 | 26.29 | nA | <= 50 | extracted core, limiter and detector schematic |
 | rectifier leakage after RF off | VDC = 1.0 V | 1 | 26.02 | 26.02 | 26.02 | nA | <= 50 | extracted core, limiter and detector schematic |
 | limiter onset (1 uA) | DC, 30 samples | - | 0.9286 | 1.059 | 1.161 | V | >= 0.95 | limiter schematic alone |
@@ -105,13 +107,13 @@ the bank rows in band 0 only.
 | limiter current 10 ns after the onset | 2.5 V behind 7 kohm, 6 pF | - | 0.01535 | 0.02661 | 0.05327 | mA | >= 0.2 | limiter schematic alone |
 | limiter step ringing | +10 % at 1 uA and 1 mA of shunt current | - | 113 | 154.4 | 154.4 | % | <= 25 | limiter schematic alone |
 | limiter current at 1.0 V after 1.2 V holds | against before, VDC forced | - | 1.774e-05 | 0.0006583 | 2.052 | % | <= 10 | limiter schematic alone |
-| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 40.31 | 51.72 | 52.09 | % | <= 5 | extracted core, limiter and detector schematic |
-| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 41.36 | 51.77 | 51.77 | % | <= 5 | extracted core, limiter and detector schematic |
-| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 0 | 1139 | 1824 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
-| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 1 | 937.3 | 1732 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
-| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 4.113 | 12.03 | 36.55 | % | <= 2 | extracted core, limiter and detector schematic |
-| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 7.83 | 9.53 | 34.91 | % | <= 2 | extracted core, limiter and detector schematic |
-| detector hysteresis, DC | crobis_por alone, 12 mV/us | - | 0.09272 | 0.09579 | 0.1901 | V | >= 0.05 | detector schematic alone |
+| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 40.33 | 51.73 | 52.1 | % | <= 5 | extracted core, limiter and detector schematic |
+| VDC dip after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 41.37 | 51.78 | 51.78 | % | <= 5 | extracted core, limiter and detector schematic |
+| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 0 | 1096 | 1960 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
+| PGOOD deasserted after 0 dBm back to -12 dBm | 2 us after the step back | 1 | 878.2 | 1859 | 2001 | ns | <= 0 | extracted core, limiter and detector schematic |
+| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 0 | 4.201 | 12.45 | 36.58 | % | <= 2 | extracted core, limiter and detector schematic |
+| VDC 2 us after 0 dBm back to -12 dBm | against the settled -12 dBm VDC | 1 | 7.992 | 9.706 | 34.95 | % | <= 2 | extracted core, limiter and detector schematic |
+| detector hysteresis, first slow ramp | 12 mV/us from discharged nodes | - | 0.1226 | 0.1226 | 0.1306 | V | >= 0.05 | detector schematic alone |
 | switched bank branch Q | VDC >= 0.5 V, band 0 | - | 2.456 | - | 2.456 |  | >= 100 | extracted core |
 | switched branch on-state | VDC >= 0.5 V, band 0 | - | 23.93 | - | 23.93 | % | >= 95 | extracted core |
 | switch gate against rail, band 0 | PCE point | 0 | 100 | 100 | 100 | % | >= 90 | extracted core |
@@ -212,36 +214,57 @@ limiter are redesigned.
 ### PGOOD thresholds
 
 The detector's thresholds were run with 300 fixed-seed mismatch samples at each of the three corners
-(`make pgood-300`, results/pgood_300.csv, commit 6cfda6f, schematic detector and limiter), on the pgood
-bench: VDC forced from a source, no RF, a 12 mV/us ramp up to 1.2 V and back for the thresholds, and
-10 ns to 100 us ramps for the lowest VDC at which PGOOD is asserted. The table below was printed by
-`tools/csv_stats results/pgood_300.csv rise_v,fall_v,hyst_v,early_v,release_lag_v` (values in V).
+(`make pgood-300`, schematic detector and limiter, commit 23d76dd): statically, on the detector alone
+with VDC swept at DC up from 0.15 V and down from 1.2 V (results/por_static_300.csv), and on the pgood
+bench with VDC forced from a source and no RF, a 12 mV/us ramp up to 1.2 V and back for the thresholds
+and 10 ns to 100 us ramps for the lowest VDC at which PGOOD is asserted (results/pgood_300.csv). The
+static thresholds are what a VDC that drifts slowly near the trip sees, and the model's vrise and vfall.
+On the ramp the sense node lags, so the rise is higher, the fall lower and the hysteresis 35 to 80 mV
+larger. The tables were printed by `tools/csv_stats results/por_static_300.csv rise_v,fall_v,hyst_v`
+and `tools/csv_stats results/pgood_300.csv rise_v,fall_v,hyst_v,early_v,release_lag_v` (values in V).
 
-| corner | figure | min | mean | sigma | max |
+| corner | figure, static | min | mean | sigma | max |
 |---|---|---|---|---|---|
-| tt | rising threshold | 0.6101 | 0.6265 | 0.0064 | 0.6412 |
-| tt | falling threshold | 0.5151 | 0.5309 | 0.0053 | 0.5438 |
-| tt | hysteresis | 0.0884 | 0.0956 | 0.0022 | 0.1027 |
-| tt | release lag | 0.234 | 0.2505 | 0.0064 | 0.2666 |
-| slow_cold | rising threshold | 0.6082 | 0.6254 | 0.0061 | 0.6405 |
-| slow_cold | falling threshold | 0.4821 | 0.5043 | 0.0067 | 0.5219 |
-| slow_cold | hysteresis | 0.1148 | 0.1211 | 0.0021 | 0.1277 |
-| slow_cold | release lag | 0.2648 | 0.2874 | 0.0079 | 0.3089 |
-| fast_hot | rising threshold | 0.5869 | 0.6312 | 0.0173 | 0.6927 |
-| fast_hot | falling threshold | 0.502 | 0.5381 | 0.0142 | 0.5866 |
-| fast_hot | hysteresis | 0.0808 | 0.0931 | 0.0045 | 0.1097 |
-| fast_hot | release lag | 0.1727 | 0.2033 | 0.015 | 0.2604 |
+| tt | rising threshold | 0.5882 | 0.6051 | 0.0069 | 0.6232 |
+| tt | falling threshold | 0.5167 | 0.5264 | 0.0042 | 0.5382 |
+| tt | hysteresis | 0.0690 | 0.0786 | 0.0034 | 0.0875 |
+| slow_cold | rising threshold | 0.5897 | 0.6059 | 0.0066 | 0.6222 |
+| slow_cold | falling threshold | 0.5332 | 0.5431 | 0.0042 | 0.5537 |
+| slow_cold | hysteresis | 0.0540 | 0.0628 | 0.0031 | 0.0705 |
+| fast_hot | rising threshold | 0.5727 | 0.6141 | 0.0200 | 0.7322 |
+| fast_hot | falling threshold | 0.4918 | 0.5227 | 0.0152 | 0.6078 |
+| fast_hot | hysteresis | 0.0775 | 0.0915 | 0.0065 | 0.1245 |
 
-Every one of the 900 samples holds the rising threshold within 0.52 to 0.72 V, the hysteresis above
-50 mV and PGOOD low below 0.52 V on every ramp. The lowest VDC with PGOOD asserted equals the rising
-threshold within 0.5 mV in each sample. The release lag is how far below the slow ramp's falling
-threshold PGOOD is released in a 100 ns decay from a settled 1.2, 0.9 or 0.7 V, the worst of the three.
-It is 0.17 to 0.31 V against the specification's 0.05 V, in every sample (row release_lag). In one
-slow_cold sample (135) PGOOD was still asserted at 0.2 V in the decay from 0.7 V, and the table counts it
-at 0.2 V. On a first slow power-up from discharged nodes, the detector alone (bench por_dc) asserts at
-0.695 V at slow_cold, higher than on the pgood bench's ramp, which follows its decays.
+| corner | figure, 12 mV/us ramp | min | mean | sigma | max |
+|---|---|---|---|---|---|
+| tt | rising threshold | 0.6058 | 0.6223 | 0.0065 | 0.6371 |
+| tt | falling threshold | 0.4867 | 0.4998 | 0.0045 | 0.5113 |
+| tt | hysteresis | 0.1139 | 0.1225 | 0.0029 | 0.1321 |
+| tt | lowest VDC with PGOOD asserted | 0.6061 | 0.6224 | 0.0064 | 0.6372 |
+| tt | release lag | 0.2044 | 0.2196 | 0.0057 | 0.2352 |
+| slow_cold | rising threshold | 0.6372 | 0.6530 | 0.0056 | 0.6672 |
+| slow_cold | falling threshold | 0.4951 | 0.5128 | 0.0055 | 0.5269 |
+| slow_cold | hysteresis | 0.1344 | 0.1402 | 0.0022 | 0.1470 |
+| slow_cold | lowest VDC with PGOOD asserted | 0.6373 | 0.6531 | 0.0056 | 0.6673 |
+| slow_cold | release lag | 0.2763 | 0.2956 | 0.0069 | 0.3162 |
+| fast_hot | rising threshold | 0.5866 | 0.6308 | 0.0173 | 0.6923 |
+| fast_hot | falling threshold | 0.4650 | 0.4996 | 0.0130 | 0.5433 |
+| fast_hot | hysteresis | 0.1151 | 0.1312 | 0.0062 | 0.1534 |
+| fast_hot | lowest VDC with PGOOD asserted | 0.5868 | 0.6310 | 0.0173 | 0.6923 |
+| fast_hot | release lag | 0.1383 | 0.1676 | 0.0140 | 0.2204 |
 
-![PGOOD thresholds over 300 samples](pgood_hyst.png)
+Every one of the 900 samples holds at least 54 mV of static hysteresis, and on the ramp the rising
+threshold within 0.52 to 0.72 V and PGOOD low below 0.52 V on every ramp. One fast_hot sample (67)
+rises statically at 0.732 V, above the specification's 0.72 V, about 6 sigma from the corner's mean
+(listed in signoff/pending). The lowest VDC with PGOOD asserted equals the ramp's rising threshold
+within 0.5 mV in each sample. The release lag is how far below the ramp's falling threshold PGOOD is
+released in a 100 ns decay from a settled 1.2, 0.9 or 0.7 V, the worst of the three. It is 0.14 to
+0.32 V against the specification's 0.05 V, in every sample (row release_lag). In two slow_cold samples
+(41, 135) PGOOD was still asserted at 0.2 V in the decay from 0.7 V, and the table counts them at 0.2 V.
+On a first slow power-up from discharged nodes, the detector alone (bench por_dc, 30 samples) asserts
+at 0.606 to 0.669 V.
+
+![PGOOD thresholds over 300 samples, static and on the 12 mV/us ramp](pgood_hyst.png)
 
 ### Long PCE run
 
@@ -259,16 +282,16 @@ figures are the worst that signoff judged in CI's run named under Electrical cha
 
 | row | limit | worst figure (where) | cause |
 |---|---|---|---|
-| vdc_max | at most 1.25 V | 1.766 V (slow_cold, band 0) | the limiter's first cut acts about 300 ns late on the 0 dBm step, with every loop node on nA |
-| oxide | at most 1.65 V | 3.338 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
-| vds | at most 1.5 V | 3.338 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
+| vdc_max | at most 1.25 V | 1.767 V (slow_cold, band 0) | the limiter's first cut acts about 300 ns late on the 0 dBm step, with every loop node on nA |
+| oxide | at most 1.65 V | 3.340 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
+| vds | at most 1.5 V | 3.340 V (slow_cold, band 0) | the bank's pump diodes KC1 and KC2 exceed it at the -12 dBm operating point as well, and the 0 dBm swing that the limiter does not hold adds to it |
 | bank_junction | at least 0 V | -0.378 V (slow_cold, band 0) | at 0 dBm the RF pins swing below VSS while VDC is not held |
 | start | at most 1000 ns | no t90 (tt, band 0) | the band-0 cold start stalls at 0.43 V: the switch-gate rail stays near VDC |
 | final_match | at most 2 % | 41.2 % (tt, band 0) | the same stall |
 | vdc_final | at least 0.5 V | 0.412 V (slow_cold, band 0) | the warm run collapses into the same stall |
 | bank_q | at least 100 | 2.44 (slow_cold) | the RF-pumped rail gives only 1.1 to 1.3 x VDC near 0.5 V |
 | bank_on | at least 95 % | 24.0 % (slow_cold) | as bank_q |
-| release_lag | at most 0.05 V | 0.305 V (slow_cold, sample 25) | the detector releases about a threshold below its held copy of VDC |
+| release_lag | at most 0.05 V | 0.313 V (slow_cold, band 1, sample 25) | the detector releases about a threshold below its held copy of VDC |
 | lim_onset | at least 0.95 V | 0.929 V (fast_hot, sample 12) | the onset spreads about 40 mV (1 sigma) with mismatch |
 | lim_response | at least 0.2 mA | 0.0154 mA (slow_cold) | behind 7 kohm the first cut's loop on nA takes over only at VDC's peak |
 | lim_ring | at most 25 % | 154 % (tt) | at 1 uA of shunt current the +10 % step turns into a limit cycle of the nA loop |
@@ -319,8 +342,9 @@ the start, so the switch stays open and band 1 starts on its own tuning. BAND is
 under RF retunes the tank and is not characterised.
 
 **PGOOD.** PGOOD swings from VSS to VDC and is meant for one CMOS input (50 fF). It is held low below the
-rising threshold on every VDC ramp from 10 ns to 100 us and released on the way down with the
-hysteresis below. It is not a reset for logic that must see a clean release on a fast brown-out: the
+rising threshold on every VDC ramp from 10 ns to 100 us. On the way down it is released at least
+54 mV below its rise where VDC falls slowly (the static thresholds under PGOOD thresholds), and lower
+on a faster fall. It is not a reset for logic that must see a clean release on a fast brown-out: the
 release from a settled level lags (row release_lag, not met).
 
 **Overdrive.** The operating range ends at 0 dBm available. At that level the limiter's first cut does

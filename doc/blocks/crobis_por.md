@@ -45,10 +45,9 @@ lags, which raises the rise and lowers the fall, so the pgood bench's 12 mV/us r
 of hysteresis to the static figure. The ramp part is largest at ss 0 C, where C1 and the divider's
 sub-nA current leave the tap off 6/7 after a fast decay.
 
-Thresholds over 30 mismatch samples, [min .. max]: static from `signoff sim signoff/crobis.toml
-por_static --corner C`, ramp from `signoff sim signoff/crobis.toml pgood --corner C` (both bands give the
-same values), first ramp from discharged nodes from `signoff sim signoff/crobis.toml por_dc --corner C`
-(nominal only):
+Thresholds over 30 mismatch samples, [min .. max], static and ramp from CI's run of commit 47475cc
+(benches por_static and pgood; both bands give the same values), first ramp from discharged nodes from
+the same run's por_dc bench (nominal only):
 
 | figure | tt | slow_cold | fast_hot | row |
 |---|---|---|---|---|
@@ -60,7 +59,7 @@ same values), first ramp from discharged nodes from `signoff sim signoff/crobis.
 | ramp hysteresis (mV) | 115.4 .. 132.1 | 134.4 .. 147.0 | 119.9 .. 146.4 | >= 50 (pgood_hyst), budget 80 .. 150 |
 | first ramp rise / hysteresis | 0.623 V / 122.6 mV | 0.640 V / 126.5 mV | 0.627 V / 130.6 mV | >= 50 mV (por_hyst) |
 
-The idle bench at tt (`signoff sim signoff/crobis.toml idle --corner tt`) gives i_por_na 201.5 nA and
+The idle bench at tt (CI's run of commit 47475cc) gives i_por_na 201.5 nA and
 i_lim_por_na 263.8 nA (row idle, 400 nA; the third cut drew 219.6 and 281.8 nA).
 
 ## Release from a settled level (R18): open
@@ -69,7 +68,7 @@ The release lag is taken from 100 ns decays that start from settled 1.2, 0.9 and
 release_lag_v is the worst of the three. PGOOD releases early from 1.2 V but late from the lower
 levels, because MR fires only once VDC has fallen about a threshold below the held copy H. The
 release path is the third cut's, so row release_lag is missed at every corner; the tables below are
-the third cut's runs. On the fourth cut the pgood bench gives release_lag_v +0.205 .. +0.235 V (tt),
+the third cut's runs. On the fourth cut CI's run of commit 47475cc gives release_lag_v +0.205 .. +0.235 V (tt),
 +0.277 .. +0.313 V (slow_cold) and +0.143 .. +0.211 V (fast_hot).
 
 `signoff sim signoff/crobis.toml pgood --corner C -j 2 --out build/signoff/por_C`, 30 samples x 2
@@ -366,8 +365,13 @@ Static trips of the second cut's netlisted block come from a DC sweep up then do
   (a switched part of 2/9) gave 60..118 mV static but up to 154 mV on the ramp, over the 150 mV budget.
 - **The release is late from settled levels below about 1 V** (row release_lag, R18): see
   "Release from a settled level".
+- **The static rise has a tail at fast_hot.** `make pgood-300` (results/por_static_300.csv) gives a
+  static rise of 0.573 to 0.732 V over 300 fast_hot samples, mean 0.614 V and sigma 20 mV; sample 67
+  rises at 0.732 V, about 6 sigma out. At ff 70 C the sense node has little gain: in that sample `s`
+  moves from 0.11 to 0.41 V while VDC goes from 0.5 to 0.72 V, so the trip is where `s` crosses INV1's
+  threshold, and INV1's mismatch moves it. Not traced further. The static hysteresis held at least
+  54 mV in all 900 samples, and the ramp's rise 0.587 to 0.692 V.
 - Not tested:
-  - the 300-sample run;
   - sf/fs corners. The trip amplifies a Vthn-Vthp difference by about 1/(1 - a) = 7;
   - -40/125 C;
   - band 1 (it does not enter the pgood bench: the two bands give the same figures);
