@@ -214,8 +214,9 @@ limiter are redesigned.
 ### PGOOD thresholds
 
 The detector's thresholds were run with 300 fixed-seed mismatch samples at each of the three corners
-(`make pgood-300`, schematic detector and limiter, commits 07982fe and 23d76dd, the same detector): statically, on the detector alone
-with VDC swept at DC up from 0.15 V and down from 1.2 V (results/por_static_300.csv), and on the pgood
+(`make pgood-300`, schematic detector and limiter, commits 07982fe and 23d76dd, the same detector):
+statically, on the detector alone with VDC swept at DC up from 0.15 V and down from 1.2 V
+(results/por_static_300.csv), and on the pgood
 bench with VDC forced from a source and no RF, a 12 mV/us ramp up to 1.2 V and back for the thresholds
 and 10 ns to 100 us ramps for the lowest VDC at which PGOOD is asserted (results/pgood_300.csv). The
 static thresholds are what a VDC that drifts slowly near the trip sees, and the model's vrise and vfall.
