@@ -38,10 +38,8 @@ proc phasor {t x t0 t1} {
     return [list [expr {2.0 * [meanprod $t $x $c $t0 $t1]}] [expr {-2.0 * [meanprod $t $x $s $t0 $t1]}]]
 }
 
-# detector: crobis_por alone, its static thresholds from DC sweeps of VDC up from 0.15 V and down from
-# 1.2 V, as the por_static bench takes them; a ramp's lag would add 40 to 80 mV of hysteresis that a VDC
-# drifting slowly near the trip never sees. The sweeps are read against their point index, since the
-# sweep down runs backwards.
+# detector: static thresholds, as bench/por_static.sp takes them
+# read against the point index, since the sweep down runs backwards
 foreach {name sweep edge} {vrise "0.15 1.2 0.5m" rise vfall "1.2 0.15 -0.5m" fall} {
     set body [::crobis::bench::preamble "crobis model: detector, $name"]
     append body "\nVvdc vdc 0 0\nxpor vdc pgood 0 crobis_por\nCPG pgood 0 50f"

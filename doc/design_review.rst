@@ -1,7 +1,7 @@
 Crobis design review
 ====================
 
-One table holds every finding of the plan's reviews (R1 to R18), the four cases of the second review
+One table holds every finding of the plan's reviews (R1 to R26), the four cases of the second review
 and one found later (C1 to C5) and each planted fault (F1 to F4). Severity is high where a row of the specification fails or the
 macro does not start, medium where a budget or the judgement of a row is at stake, and low otherwise.
 Status names the run behind it: "CI" is the whole ``signoff run`` of the README's results table, and
@@ -150,6 +150,58 @@ Status names the run behind it: "CI" is the whole ``signoff run`` of the README'
        reached +0.187 V (pgood bench, three corners, signoff sim) and was not adopted
        (doc/attempts/por_release.patch); ``make pgood-300`` gave 0.138 to 0.316 V over 900 samples,
        and in two slow_cold samples PGOOD was still asserted at 0.2 V in the decay from 0.7 V
+   * - R19
+     - a switch-gate rail fed from or stacked on VDC holds band 0 in a stable low state
+     - high
+     - VSW from low-drop cross-coupled stages referenced to VSS; not built yet
+     - start bench (rows start, final_match, vdc_final), ``make sweep-power``
+     - open: the band-0 cold start stalls at 0.429 V at tt (CI)
+   * - R20
+     - a limiter loop on the idle budget cannot answer the 0 dBm step
+     - high
+     - comparison and gain stages biased from an RF charge pump; not built yet
+     - lim bench (row lim_response), clamp bench (row vdc_max)
+     - open: 0.0154 mA 10 ns after the onset, VDC up to 1.77 V (CI); the second design's attempt 1 was
+       not adopted (doc/blocks/crobis_lim.md)
+   * - R21
+     - trips from a PMOS term against an NMOS term break at sf and fs
+     - high
+     - each trip from terms that move together at sf and fs; not built yet
+     - ``make crossings`` at sf and fs
+     - open: at sf the limiter's onset is 0.64 V and the detector rises at 0.438 V (doc/corners.md, third
+       cut; pending crossings)
+   * - R22
+     - a diode ladder sized for the start overshoots at the PCE point, one sized for the budget is slow
+     - high
+     - stages sized from the switch-off swings, excess returned to VDC, VSS clamp only above the PCE point;
+       not built yet
+     - bank bench (rows bank_q, bank_on; row rail_stress not built), pce bench's rail cost
+     - open: bank_q 2.46 and bank_on 23.9 % at slow_cold (CI); rail_stress pending
+   * - R23
+     - at t = 0 both bands look alike to the selector
+     - medium
+     - the selector runs from VSW and resolves BAND against VDC below either band's detuned level; not
+       built yet
+     - start bench in both bands, switch gate printed (vswg_v)
+     - open, with R19
+   * - R24
+     - a comparison of two NMOS stacks drifts with temperature
+     - high
+     - the onset's temperature slope cancelled by a threshold difference or a V_BE term; not built yet
+     - lim_dc bench (rows lim_onset, lim_0p5ma), ``make crossings``
+     - open: lim_onset 0.929 V at fast_hot (CI, first cut's onset)
+   * - R25
+     - no static bias inside the idle row buys a 50 mV release
+     - high
+     - a release boost driven by falls of VDC only; not built yet
+     - pgood bench (rows release_lag, pgood_early), ``make pgood-300``
+     - open: release_lag 0.313 V at slow_cold (CI)
+   * - R26
+     - the band-0 stall comes from a switch resting half on
+     - high
+     - the switch gate snaps: held at VSS until VSW can close the switch fully; not built yet
+     - start and bank benches
+     - open, with R19
    * - C1
      - limiter overshoot only tested from 0 V
      - high

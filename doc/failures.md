@@ -221,6 +221,10 @@ unless a corner is given, or signoff's benches (`signoff sim signoff/crobis.toml
   ss; with C2 static 60 to 118 mV and up to 154 mV on the pgood bench's ramp, over the 150 mV budget;
   CS 14 to 10 fF on top, still 152 mV. C2 at 30, 60 and 100 fF (ss, nominal): 45 fF brings the first
   slow rise at ss from 0.683 to 0.638 V without lowering the trip on 10 ns to 10 us edges.
+- **Static rise at 0.732 V in one of 300 fast_hot samples (open, noted).** `make pgood-300`: sample 67,
+  about 6 sigma from the corner's mean of 0.614 V, the same on a 50 ms ramp. Cause as far as traced: at
+  ff 70 C the sense node has little gain (`s` 0.11 to 0.41 V over VDC 0.5 to 0.72 V), so INV1's
+  threshold and its mismatch set the trip. Not mended (signoff/pending, pgood_300).
 - **PGOOD's release depends on the level VDC decays from (R18); not mended.** Pgood bench with decays
   (tau 100 ns) from settled 1.2, 0.9 and 0.7 V, 30 samples x 2 bands: release lag -0.17..-0.05 V from
   1.2 V, but +0.04..+0.14 V from 0.9 V and +0.18..+0.30 V from 0.7 V at tt, slow_cold and fast_hot.
@@ -431,3 +435,9 @@ Runs named are `signoff run signoff/core.toml --only drc` (the kit's KLayout dec
 - **make pce-long timed out.** Its first run (commit 6cfda6f) used signoff/crobis.toml, whose pce bench
   has 50 minutes, and both slow_cold runs were stopped inside the 100 us run with no figure, so
   tools/sweep_csv wrote nothing. Fix: bench/pcelong.toml includes signoff/crobis.toml with patience 4.
+- **make pgood-300 stopped at the static sweep's CSV.** tools/samples_csv looked only for sample folders
+  named corner_band_0_sample_N, and the por_static bench takes no band (corner_sample_N). Fix: it reads
+  either, by what the bench folder holds.
+- **The por_static sweeps took 12 core-minutes for 90 runs.** From 0 V the mismatch models need about
+  400 Newton iterations a point below 0.15 V. Fix: the sweeps start and end at 0.15 V, 2.9 core-minutes,
+  every figure unchanged.
