@@ -135,29 +135,31 @@ failed is listed in signoff/pending, which CI prints.
 ## CI time
 
 CI (`.ci/run`) installs what it uses, checks the EDA tools, and runs `make test`. On a clean clone of
-commit 47475cc with an empty HOME it took 2143 s (35.7 min) on this machine's 8 cores, the greater part
-for `signoff run signoff/crobis.toml`. Its runs added up to 241.0 core-minutes (`tools/bench_minutes` on
+commit 48135d0 with an empty HOME it took 2331 s (38.9 min) on this machine's 8 cores, the greater part
+for `signoff run signoff/crobis.toml`. Its runs added up to 259.7 core-minutes (`tools/bench_minutes` on
 the run's folder), over CI's aims of 30 min and 200 core-minutes, so ci_time stays in signoff/pending.
-Against CI's run of commit 2e499f2 (1802 s, 200.8 core-minutes) the por_static bench added 3.4
-core-minutes and row pgood_static_hyst's fault its 90 reruns (both faults took 57 s), while the unchanged benches ran slower on the machine:
-pce 60.0 against 46.4 core-minutes, clamp 57.2 against 50.0, pgood 28.8 against 25.1.
+It gave the results table above figure for figure. CI's run of commit 47475cc took 2143 s and 241.0
+core-minutes, and that of commit 2e499f2 1802 s and 200.8: the por_static bench added about 3
+core-minutes and row pgood_static_hyst's fault its 90 reruns (both faults took 52 s), while the
+unchanged benches ran slower on this machine from run to run (pce 46.4, 60.0 and 63.5 core-minutes,
+clamp 50.0, 57.2 and 62.3).
 
 | bench | runs | core-minutes | longest run, min |
 |---|---|---|---|
-| pce | 6 | 60.0 | 10.7 |
-| clamp | 6 | 57.2 | 10.0 |
-| start | 6 | 35.2 | 6.1 |
-| pgood | 180 | 28.8 | 0.2 |
-| model | 6 | 22.0 | 4.1 |
-| vcr | 6 | 20.3 | 3.7 |
-| bank | 1 | 5.2 | 5.2 |
-| idle | 2 | 4.6 | 2.3 |
-| por_static | 90 | 3.4 | 0.1 |
-| lim | 3 | 2.1 | 0.7 |
-| select | 6 | 1.3 | 0.2 |
+| pce | 6 | 63.5 | 11.1 |
+| clamp | 6 | 62.3 | 10.8 |
+| start | 6 | 40.6 | 7.1 |
+| pgood | 180 | 30.3 | 0.3 |
+| model | 6 | 23.7 | 4.6 |
+| vcr | 6 | 21.5 | 4.2 |
+| bank | 1 | 5.5 | 5.5 |
+| idle | 2 | 5.0 | 2.5 |
+| por_static | 90 | 2.8 | 0.1 |
+| lim | 3 | 1.9 | 0.7 |
+| select | 6 | 1.8 | 0.3 |
 | lim_dc | 90 | 0.8 | 0.0 |
 | por_dc | 3 | 0.1 | 0.0 |
-| all | 405 | 241.0 | |
+| all | 405 | 259.7 | |
 
 The pce bench starts its first search run cold and every later run warm at the run before's VDC, so
 the limiter's windup at fast_hot (R12) no longer sets the run's length: two 1.5 us search runs and one
